@@ -1,0 +1,68 @@
+"""tap_slice: the frame, with ntap1 over the PMOS band and ptap1 over the
+NMOS band across the whole width, each joined to its rail by Metal1 straps
+(architecture, section 1). Column ends and long rows take one for latch-up.
+
+    python cells/tap_slice/tap_slice.py build/gds/tap_slice.gds
+"""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "layout"))
+from draw import cont_column  # noqa: E402
+from frame import Frame  # noqa: E402
+
+
+def build(out):
+    f = Frame("tap_slice")
+    f.draw()
+    k, t, cv, w = f.kit, f.tpl, f.cv, f.w
+    wl, tp = t["wells"], t["taps"]
+    # pSD stays on the sides of the PMOS band (the template's abutment edge),
+    # at least pSD.a wide; between them the band is n+ tie.
+    side = round(wl["psd_past_side"] + k.rule("pSD.a"), 6)   # 0.38 past x = -0.07
+    psd_end = round(side - wl["psd_past_side"], 6)
+    # The frame drew the whole pSD band; redraw it as two side pieces.
+    import klayout.db as db
+    psd = cv.layout.layer(*k.layer("pSD"))
+    cv.cell.shapes(psd).clear()
+    y1, y2 = wl["psd_pmos_y"]
+    cv.box("pSD", -wl["psd_past_side"], y1, psd_end, y2)
+    cv.box("pSD", w - psd_end, y1, w + wl["psd_past_side"], y2)
+    # ntap1: Activ from NW.e inside the NWell edge up to the VDD tap strip,
+    # pSD.d1 from the side pSD.
+    nx1 = round(psd_end + k.rule("pSD.d1"), 6)
+    ny1 = round(wl["nwell_y"][0] + k.rule("NW.e"), 6)
+    cv.box("Activ", nx1, ny1, w - nx1, tp["ntap_activ_y"][1])
+    # ptap1: Activ from the VSS tap strip up to pSD.b below the band's pSD,
+    # pSD enclosing by pSD.c1, kept pSD.d from a neighbour's n+ Activ, which
+    # stays Act.b / 2 from its side.
+    px1 = round(k.rule("pSD.d") + psd_end, 6)
+    py2 = round(min(wl["nwell_y"][0] - k.rule("NW.f"),
+                    wl["psd_pmos_y"][0] - k.rule("pSD.b") - k.rule("pSD.c1")), 6)
+    cv.box("Activ", px1 + k.rule("pSD.c1"), tp["ptap_activ_y"][0],
+           w - px1 - k.rule("pSD.c1"), py2)
+    cv.box("pSD", px1, wl["psd_ptap_y"][0], w - px1, py2 + k.rule("pSD.c1"))
+    y1p, y2p = wl["psd_ptap_y"]
+    cv.box("pSD", -wl["psd_past_side"], y1p, w + wl["psd_past_side"], y2p)
+    # Straps: a Cont column and a Metal1 strap in every second site, on the
+    # site centre, under the strip's own Cont.
+    enc = k.rule("Cnt.c")
+    a, sp = k.rule("Cnt.a"), k.rule("Cnt.b")
+    top_strip = round(t["rails"]["vdd_y"] - a / 2 - sp, 6)   # below the strip's Cont
+    bot_strip = round(t["rails"]["vss_y"] + a / 2 + sp, 6)
+    m1 = k.rule("M1.a")
+    pitch = 2 * t["size"]["site_width"]
+    n = int(round(w / pitch))
+    for i in range(1, n):
+        x = round(i * pitch - t["size"]["site_width"] / 2, 6)
+        cont_column(cv, x, ny1 + enc, top_strip)
+        cv.box("Metal1", x - m1 / 2, ny1, x + m1 / 2, t["rails"]["vdd_y"])
+        cont_column(cv, x, bot_strip, py2 - enc)
+        cv.box("Metal1", x - m1 / 2, t["rails"]["vss_y"], x + m1 / 2, py2)
+    f.finish(out, core=(nx1, w - nx1))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: tap_slice.py OUT.gds")
+    build(sys.argv[1])

@@ -1,0 +1,3 @@
+* tap_slice: ntap1 and ptap1 across the whole width; no device.
+.subckt tap_slice VDD VSS
+.ends tap_slice
