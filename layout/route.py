@@ -63,6 +63,7 @@ class Router:
         self.routed = {}                             # net -> [(layer, box_um) | ("Via1", (x, y))]
         self.reserved = reserved or {}
         self.landing = {}    # net -> Region: Metal2 kept free over its gate contacts
+        self.active = set()  # nets that route_all joins (a lone terminal keeps no landing)
 
     # -- shapes -----------------------------------------------------------------
     def add(self, layer, net, box):
@@ -107,7 +108,7 @@ class Router:
                 r += self._net_region(layer, n)
         if layer == "Metal2":
             for n, reg in self.landing.items():
-                if n != net and n not in self.routed:
+                if n != net and n not in self.routed and n in self.active:
                     r += reg
         return r
 
@@ -313,6 +314,7 @@ class Router:
         the terminal it could not reach and goes before them; at most LIMIT
         routings (deterministic)."""
         queue = list(order)
+        self.active = {n for n in queue if len(nets[n]) > 1}
         count = 0
         while queue:
             net = queue.pop(0)
