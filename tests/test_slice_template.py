@@ -94,7 +94,7 @@ def test_setback_below_review(tpl, kit, key):
 
 def test_garbled_file(tmp_path):
     bad = tmp_path / "garbled.toml"
-    bad.write_text(TEMPLATE.read_text().replace("[size]", "[size", 1))
+    bad.write_text(TEMPLATE.read_text().replace("\n[size]\n", "\n[size\n", 1))
     run = cli(bad)
     assert run.returncode != 0 and str(bad) in run.stdout and "garbled" in run.stdout
 

@@ -1,0 +1,77 @@
+"""Tests of the build (design review, A1) and of the slice generators'
+determinism.
+
+A1: `make build` in a fresh clone of HEAD rewrites no tracked file and leaves
+no untracked file outside the ignored build/ and .venv/.
+Determinism: each generator named on the Makefile's CELLS line, run twice,
+writes byte-identical GDS (draw.py writes without timestamps).
+"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+CLONE_TIMEOUT_S = 120
+BUILD_TIMEOUT_S = 900   # `make -j4 build` takes about a minute
+CELL_TIMEOUT_S = 300
+
+
+def run(cmd, cwd, timeout):
+    return subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout)
+
+
+def output(proc):
+    return f"exit {proc.returncode}\n--- stdout\n{proc.stdout}\n--- stderr\n{proc.stderr}"
+
+
+def repo_root():
+    proc = run(["git", "rev-parse", "--show-toplevel"], HERE, 30)
+    assert proc.returncode == 0, f"git rev-parse --show-toplevel failed:\n{output(proc)}"
+    return Path(proc.stdout.strip())
+
+
+def makefile_cells(makefile):
+    """The cell names on the Makefile's `CELLS := ...` line."""
+    m = re.search(r"^CELLS\s*[:?]?=\s*(.*)$", makefile.read_text(), re.MULTILINE)
+    assert m, f"{makefile} has no CELLS line"
+    cells = m.group(1).split()
+    assert cells, f"{makefile}: the CELLS line names no cell"
+    return cells
+
+
+def same_bytes(a, b):
+    return Path(a).read_bytes() == Path(b).read_bytes()
+
+
+def test_build_in_fresh_clone_leaves_status_clean(tmp_path):
+    clone = tmp_path / "clone"
+    proc = run(["git", "clone", "--quiet", str(repo_root()), str(clone)], tmp_path, CLONE_TIMEOUT_S)
+    assert proc.returncode == 0, f"git clone failed:\n{output(proc)}"
+    proc = run(["make", "-j4", "build", f"PY={sys.executable}"], clone, BUILD_TIMEOUT_S)
+    assert proc.returncode == 0, f"make -j4 build failed in the clone:\n{output(proc)}"
+    status = run(["git", "status", "--porcelain"], clone, 60)
+    assert status.returncode == 0, f"git status failed:\n{output(status)}"
+    assert status.stdout == "", f"make build changed the clone:\n{status.stdout}"
+
+
+def test_generators_write_identical_gds_twice(tmp_path):
+    root = repo_root()
+    cells = makefile_cells(root / "Makefile")
+    proc = run(["make", "build/rules.json", f"PY={sys.executable}"], root, CELL_TIMEOUT_S)
+    assert proc.returncode == 0, f"make build/rules.json failed:\n{output(proc)}"
+    for cell in cells:
+        outs = [tmp_path / f"{cell}_{i}.gds" for i in (1, 2)]
+        for out in outs:
+            proc = run([sys.executable, f"cells/{cell}/{cell}.py", str(out)], root, CELL_TIMEOUT_S)
+            assert proc.returncode == 0, f"{cell}.py failed:\n{output(proc)}"
+        assert same_bytes(*outs), f"{cell}: two runs wrote different GDS"
+
+
+def test_same_bytes_sees_one_changed_byte(tmp_path):
+    a, b = tmp_path / "a.gds", tmp_path / "b.gds"
+    a.write_bytes(bytes(range(64)))
+    b.write_bytes(bytes(range(63)) + b"\x00")
+    assert same_bytes(a, a)
+    assert not same_bytes(a, b)

@@ -1,0 +1,45 @@
+# cnt_tspc
+
+TSPC toggle bit of a ripple counter (architecture, sections 1 and 8). The
+state Z toggles on each rising CI; Q = Z and QN = !Z. In a column QN drives
+the next bit's CI, so the chain counts up. With CI stopped at either level
+the state holds: weak keepers hold every node that the plain 9-transistor
+TSPC stage leaves floating.
+
+- Pins, in the .subckt order: CI (input, Metal2 on the template's CI_IN
+  track), Q (output, Metal2 on the free track at x = 8.40 um), QN (output,
+  Metal2 on the CI_OUT track), VDD, VSS (Metal1 rails).
+- Width: 20 sites (9.60 um); the core ends at x = 9.03 um.
+- Transistors: 18 (sg13_lv_nmos and sg13_lv_pmos, L = 0.13 um but for the
+  keepers).
+- No reset. The Verilog model (cnt_tspc.v) starts at Q = 0; a bench presets
+  the count (architecture, section 8).
+
+## Circuit (cnt_tspc.spice)
+
+| stage | devices | job |
+|---|---|---|
+| 1 | P2 (CI), P1 (Z), N1 (Z) | X = !Z while CI = 0; the clocked PMOS sits on the supply side, which keeps CI's edge from coupling into X |
+| 2 | P3 (CI), N2 (X), N3 (CI) | Y precharged while CI = 0; pulled low on rising CI if X = 1 |
+| 3 | P4 (Y), N5 (Y), N4 (CI) | Z = !Y while CI = 1 |
+| out | P6, N6 (Z); P7, N7 (QN) | QN = !Z, Q = !QN |
+| keepers | PKY, NKY (Z); NKX (Y); PKZ, NKZ (QN) | Y at either level and X low while CI = 1, Z while CI = 0 |
+
+NKY returns through N4 (node C3) and NKX through N3 (node B2), so both are
+active only while CI = 1. On one shared node they would join Y and X through
+two keepers while CI = 0, a standing current. NKX is gated by Y, so it turns
+itself off as Y falls on the evaluating edge.
+
+## What was run on it here
+
+- Drawn, DRC, LVS, abutment: `signoff run signoff/slices.toml` (drc, lvs,
+  pex, lef, abutment, original pass); docs/ci-times.md names the run.
+- Sizing and the keeper topology came from ngspice runs of the schematic
+  netlist in a scratch folder while the cell was drawn (the decks were not
+  kept; the characterisation issue brings the committed benches): a 4-bit
+  chain counted 13 edges right at a 250 ps period at tt (1.20 V, 25 C) and
+  not at 200 ps; at ss (1.08 V, 125 C) right at 400 ps and not at 320 ps;
+  one bit held its state for 1 ms at 125 C at tt and ss, with CI stopped
+  high and low, from either state. These are schematic figures, not signed
+  off: the count-rate rows of the specification (5000 MHz at tt for tspc16)
+  stay open in signoff/pending.
