@@ -135,22 +135,6 @@ def cont_column(cv, x, y1, y2, layer_under="Activ"):
     return boxes
 
 
-def cont_row(cv, y, x1, x2):
-    """Cont squares centred on y, as many as fit between x1 and x2 (um)."""
-    k = cv.kit
-    a, s = k.rule("Cnt.a"), k.rule("Cnt.b")
-    n = int((x2 - x1 + s) / (a + s) + 1e-6)
-    if n < 1:
-        fail(f"{cv.name}: no Cont fits between x {x1} and {x2} at y {y}")
-    used = n * a + (n - 1) * s
-    x = snap_down(x1 + (x2 - x1 - used) / 2, k.grid)
-    boxes = []
-    for _ in range(n):
-        boxes.append(cv.box("Cont", x, y - a / 2, x + a, y + a / 2))
-        x = round(x + a + s, 6)
-    return boxes
-
-
 def snap_out(box, grid=ROUTE_GRID):
     """A box grown outwards to the router's grid."""
     x1, y1, x2, y2 = box
@@ -161,20 +145,6 @@ def snap_out(box, grid=ROUTE_GRID):
 
 def snap_down(value, grid):
     return round(int(round(value / grid * 1000)) // 1000 * grid, 6)
-
-
-def via1(cv, x, y, m2_vertical=True):
-    """Via1 centred on (x, y) with Metal1 enclosure V1.c (sides) and V1.c1 (ends,
-    along the Metal1 pad's long axis, horizontal) and a Metal2 pad on the track
-    width M2.a, long enough for any endcap rule (0.15 um past the via)."""
-    k = cv.kit
-    a = k.rule("V1.a")
-    h = a / 2
-    cv.box("Via1", x - h, y - h, x + h, y + h)
-    e1, e1c = k.rule("V1.c"), k.rule("V1.c1")
-    cv.box("Metal1", x - h - e1c, y - h - e1, x + h + e1c, y + h + e1)
-    w2 = k.rule("M2.a")
-    cv.box("Metal2", x - w2 / 2, y - h - 0.15, x + w2 / 2, y + h + 0.15)
 
 
 # --- transistor rows ------------------------------------------------------------

@@ -8,7 +8,7 @@ fits the width. Every number comes from the template or from build/rules.json.
 import tomllib
 from pathlib import Path
 
-from draw import ROOT, Canvas, Kit, cont_row, fail, via1
+from draw import ROOT, Canvas, Kit, fail
 
 TEMPLATE = ROOT / "tech" / "slice_template.toml"
 
@@ -124,10 +124,10 @@ class Frame:
     def track_x(self, track):
         return self.tpl["tracks"][track_layer(self.tpl, track)][track]
 
-    def track_pin(self, net, track, y1, y2, via_y=None):
+    def track_pin(self, net, track, y1, y2):
         """NET's pin on a reserved vertical track from y1 to y2 (um), kept the
-        track's setback from the top and bottom edges (design review, A4);
-        with via_y, a Via1 down to Metal1 there (Metal2 tracks only)."""
+        track's setback from the top and bottom edges (design review, A4).
+        Wires to it are the core's (layout/route.py)."""
         layer = track_layer(self.tpl, track)
         sb = setback(self.tpl, track)
         if y1 < sb - 1e-9 or y2 > self.h - sb + 1e-9:
@@ -138,10 +138,6 @@ class Frame:
         box = (round(x - hw, 6), y1, round(x + hw, 6), y2)
         self.cv.box(layer, *box)
         self.pin(net, layer, box)
-        if via_y is not None:
-            if layer != "Metal2":
-                fail(f"{self.cell}: a Via1 on the {layer} track {track}")
-            via1(self.cv, x, via_y)
         return box
 
     # -- checks --------------------------------------------------------------

@@ -39,9 +39,9 @@ def nm(v):
 
 
 class Router:
-    def __init__(self, cv, width, height, reserved=None):
-        """cv: the Canvas; reserved: {net: [(x_track, half_band_um)]} Metal2
-        bands that only NET may use (the template's tracks)."""
+    def __init__(self, cv, width, height, tracks=None):
+        """cv: the Canvas; tracks: {x_um: net or None}, the template's Metal2
+        tracks, each kept free of every net but the one whose pin is on it."""
         k = cv.kit
         self.cv, self.kit = cv, k
         self.w1, self.s1 = k.rule("M1.a"), k.rule("M1.b")
@@ -61,7 +61,7 @@ class Router:
         self.shapes = {"Metal1": {}, "Metal2": {}}   # layer -> net -> Region (terminals, rails)
         self.vias = {}                               # net -> Region of Via1 cuts (fixed)
         self.routed = {}                             # net -> [(layer, box_um) | ("Via1", (x, y))]
-        self.reserved = reserved or {}
+        self.tracks = tracks or {}
         self.landing = {}    # net -> Region: Metal2 kept free over its gate contacts
         self.active = set()  # nets that route_all joins (a lone terminal keeps no landing)
 
@@ -129,11 +129,9 @@ class Router:
         """Forbidden centreline points (wire per layer, via) for NET."""
         eps = 1  # nm: a gap of exactly the minimum space is legal
         forbid = {}
-        touch = {}
         for layer, hw, s in (("Metal1", self.w1 / 2, self.s1), ("Metal2", self.w2 / 2, self.s2)):
             oth = self._others(layer, net)
             forbid[layer] = self._raster(oth.sized(nm(s + hw) - eps))
-            touch[layer] = None
         vf = np.zeros((self.nx, self.ny), dtype=bool)
         for layer, s, (px, py) in (("Metal1", self.s1, self.pad1), ("Metal2", self.s2, self.pad2)):
             oth = self._others(layer, net)
@@ -151,15 +149,14 @@ class Router:
         e = int(np.ceil((max(self.s1, self.s2) / 2 + hp) / GRID - 1e-9))
         vf[:e, :] = vf[self.nx - e:, :] = True
         vf[:, :e] = vf[:, self.ny - e:] = True
-        # reserved Metal2 tracks: other nets keep out
-        for owner, tracks in self.reserved.items():
+        # the template's Metal2 tracks: nets other than the pin's keep out
+        for x, owner in sorted(self.tracks.items()):
             if owner == net:
                 continue
-            for x, half in tracks:
-                band = db.Region(db.Box(nm(x - half - self.w2 / 2), -nm(10), nm(x + half + self.w2 / 2), nm(self.height + 10)))
-                forbid["Metal2"] |= self._raster(band.sized(nm(self.s2 + self.w2 / 2) - eps))
-                vf |= self._raster(band.sized(nm(self.s2 + self.pad2[0]) - eps))
-        return forbid, vf, touch
+            band = db.Region(db.Box(nm(x - self.w2 / 2), -nm(10), nm(x + self.w2 / 2), nm(self.height + 10)))
+            forbid["Metal2"] |= self._raster(band.sized(nm(self.s2 + self.w2 / 2) - eps))
+            vf |= self._raster(band.sized(nm(self.s2 + self.pad2[0]) - eps))
+        return forbid, vf
 
     # -- search -------------------------------------------------------------------
     def route(self, net, terminals, lane=None):
@@ -187,7 +184,7 @@ class Router:
         tree = [terminals[0]]
         todo = list(terminals[1:])
         while todo:
-            forbid, vforbid, _ = self._masks(net)
+            forbid, vforbid = self._masks(net)
             start = {p for p in access(tree) if not forbid[layers[p[0]]][p[1], p[2]]}
             # nearest terminal first (by centre distance), a stable order
             def centre(t):
@@ -244,9 +241,7 @@ class Router:
                 ql, qx, qy = q
                 if not (0 <= qx < self.nx and 0 <= qy < self.ny):
                     continue
-                if nd != 2 and forbid[layers[ql]][qx, qy]:
-                    continue
-                if nd == 2 and forbid[layers[ql]][qx, qy]:
+                if forbid[layers[ql]][qx, qy]:
                     continue
                 cost = VIA_COST if nd == 2 else STEP_COST[ql]
                 if ql == 1 and nd != 2 and lane_i is not None and abs(qy - lane_i) > 3:

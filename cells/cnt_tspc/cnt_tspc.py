@@ -10,10 +10,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "layout"))
-from draw import ROUTE_GRID, draw_row, place_columns, snap_out  # noqa: E402
+from draw import ROUTE_GRID, draw_row, fail, place_columns, snap_out  # noqa: E402
 from frame import Frame  # noqa: E402
 from route import RouteError, Router  # noqa: E402
-from draw import fail  # noqa: E402
 
 # Rows, left to right: ("d", net, contacted) regions and ("g", column, device,
 # W um, L um) gates. Columns shared by both rows share one GatPoly line but
@@ -82,11 +81,8 @@ def build(out, order=ROUTE_ORDER):
     vss_top = rails["vss_y"] + rails["height"] / 2
     vdd_bot = rails["vdd_y"] - rails["height"] / 2
     w, h = f.w, f.h
-    rt = Router(cv, w, h, reserved={
-        net: [(f.track_x(track), 0.0)] for net, (track, _, _) in PINS.items()})
-    for tr, xt in t["tracks"]["Metal2"].items():
-        if tr not in [p[0] for p in PINS.values()]:
-            rt.reserved.setdefault("__none__", []).append((xt, 0.0))
+    owner = {track: net for net, (track, _, _) in PINS.items()}
+    rt = Router(cv, w, h, tracks={x_t: owner.get(tr) for tr, x_t in t["tracks"]["Metal2"].items()})
     rt.add("Metal1", "VSS", (0, vss_top - rails["height"], w, vss_top))
     rt.add("Metal1", "VDD", (0, vdd_bot, w, vdd_bot + rails["height"]))
 
