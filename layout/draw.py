@@ -1,64 +1,24 @@
 """Drawing helpers for the slice generators (architecture, section 5).
 
-Every rule value comes from build/rules.json (rules/rule_table.py) and every
+Every rule value comes from build/rules.json (layout/kit.py) and every
 layer number from the kit's layer map through the same file. Lengths are um;
 the layout's database unit is 1 nm. A coordinate off the kit's drawing grid is
 an error, never rounded silently.
 """
 
-import json
 import math
 import os
-import sys
 from pathlib import Path
 
 import klayout.db as db
 
-ROOT = Path(__file__).resolve().parent.parent
+from .errors import LayoutError
+from .kit import on_grid
+
 DBU = 0.001  # um per database unit
 # The router's grid (layout/route.py): Cont columns and gate contacts are
 # centred on it, so that a wire meets them edge to edge, without slivers.
 ROUTE_GRID = 0.02
-
-
-def fail(message):
-    """Stop a generator with a message naming what is wrong."""
-    sys.stderr.write(f"error: {message}\n")
-    raise SystemExit(1)
-
-
-class Kit:
-    """Rule values and layer numbers of the kit, read from build/rules.json."""
-
-    def __init__(self, path=None):
-        path = Path(path or os.environ.get("RULES_JSON", ROOT / "build" / "rules.json"))
-        if not path.is_file():
-            fail(f"{path} is missing: run `make build/rules.json` (rules/rule_table.py)")
-        try:
-            table = json.loads(path.read_text())
-            self.grid = float(table["grid_um"])
-            self.layers = {k: tuple(v) for k, v in table["layers"].items()}
-            self.rules = {k: float(v["value"]) for k, v in table["rules"].items()}
-        except (ValueError, KeyError, TypeError) as err:
-            fail(f"{path} is garbled: {err!r}")
-        self.path = path
-
-    def rule(self, name):
-        if name not in self.rules:
-            fail(f"rule {name} is not in {self.path}")
-        return self.rules[name]
-
-    def layer(self, name):
-        """'Metal1' -> Metal1.drawing; 'Metal1.pin' as given."""
-        key = name if "." in name else name + ".drawing"
-        if key not in self.layers:
-            fail(f"layer {key} is not in the kit's layer map ({self.path})")
-        return self.layers[key]
-
-
-def on_grid(value, grid):
-    steps = value / grid
-    return abs(steps - round(steps)) < 1e-6
 
 
 class Canvas:
@@ -77,15 +37,19 @@ class Canvas:
 
     def _dbu(self, value):
         if not on_grid(value, self.kit.grid):
-            fail(f"{self.name}: {value} um is off the {self.kit.grid} um grid")
+            raise LayoutError(f"{self.name}: {value} um is off the {self.kit.grid} um grid")
         return int(round(value / DBU))
+
+    def declare(self, layer):
+        """Create LAYER now: the GDS lists layers in the order they were made."""
+        self._index(layer)
 
     def box(self, layer, x1, y1, x2, y2):
         """A rectangle on LAYER ('Metal1', 'Metal1.pin', ...), corners in um."""
         xa, xb = sorted((x1, x2))
         ya, yb = sorted((y1, y2))
         if xb - xa <= 0 or yb - ya <= 0:
-            fail(f"{self.name}: empty box on {layer} at ({x1}, {y1}, {x2}, {y2})")
+            raise LayoutError(f"{self.name}: empty box on {layer} at ({x1}, {y1}, {x2}, {y2})")
         b = db.Box(self._dbu(xa), self._dbu(ya), self._dbu(xb), self._dbu(yb))
         self.cell.shapes(self._index(layer)).insert(b)
         return (xa, ya, xb, yb)
@@ -125,7 +89,7 @@ def cont_column(cv, x, y1, y2, layer_under="Activ"):
     a, s = k.rule("Cnt.a"), k.rule("Cnt.b")
     n = int((y2 - y1 + s) / (a + s) + 1e-6)
     if n < 1:
-        fail(f"{cv.name}: no Cont fits between y {y1} and {y2} at x {x}")
+        raise LayoutError(f"{cv.name}: no Cont fits between y {y1} and {y2} at x {x}")
     used = n * a + (n - 1) * s
     y = snap_down(y1 + (y2 - y1 - used) / 2, k.grid)
     boxes = []
@@ -192,7 +156,7 @@ def chains(row):
     out.append(cur)
     for c in out:
         if not c or c[0][0] != "d" or c[-1][0] != "d":
-            fail(f"a diffusion chain must start and end with a region: {c}")
+            raise LayoutError(f"a diffusion chain must start and end with a region: {c}")
     return out
 
 
@@ -217,7 +181,7 @@ def place_columns(kit, rows, x0, extra=None):
     while len(order) < len(seen):
         ready = [c for c in seen if c not in order and after[c] <= set(order)]
         if not ready:
-            fail(f"the rows list their columns in contradicting orders: {seen}")
+            raise LayoutError(f"the rows list their columns in contradicting orders: {seen}")
         order.append(ready[0])
     # For each row: constraints (column, previous column or None, min distance
     # from the previous column's left edge or from x0).
@@ -228,7 +192,7 @@ def place_columns(kit, rows, x0, extra=None):
         for chain in chains(row):
             gates = [(i, it) for i, it in enumerate(chain) if it[0] == "g"]
             if not gates:
-                fail(f"a diffusion chain without a gate: {chain}")
+                raise LayoutError(f"a diffusion chain without a gate: {chain}")
             for j, (i, g) in enumerate(gates):
                 lw = gates[j - 1][1][3] if j > 0 else None
                 reg = chain[i - 1]
@@ -256,7 +220,7 @@ def place_columns(kit, rows, x0, extra=None):
     # every constraint holds (a column placed before its predecessor is an error)
     for c, p, d in cons:
         if p and p not in x:
-            fail(f"column {c} comes before {p} in another row")
+            raise LayoutError(f"column {c} comes before {p} in another row")
     return x
 
 

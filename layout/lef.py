@@ -1,8 +1,9 @@
 """LEF abstract of a slice, from its GDS and the template (architecture, section 5).
 
-    python layout/lef.py CELL build/gds/CELL.gds build/lef/CELL.lef
+    python -m layout.lef CELL build/gds/CELL.gds build/lef/CELL.lef
 
-SIZE from the template (and its [[widen]] rows), SITE CoreSite, SYMMETRY X Y;
+SIZE from the template (read and checked by layout/template.py, with its
+[[widen]] rows), SITE CoreSite, SYMMETRY X Y;
 pins from the GDS pin shapes (LAYER.pin) named by their labels (LAYER.text),
 in the order of the .subckt line of cells/CELL/CELL.spice, with directions from
 cells/CELL/CELL.v; OBS over all other metal. Output is written through a
@@ -16,9 +17,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import ROOT, Kit, fail  # noqa: E402
-from frame import load_template, width  # noqa: E402
+from . import template
+from .errors import LayoutError, exit_on_error
+from .kit import ROOT, Kit
+from .template import width
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
@@ -28,23 +30,23 @@ CLASS = {"tap_slice": "CORE WELLTAP", "fill_slice": "CORE SPACER"}
 def subckt_ports(spice, cell):
     """Port names of `.subckt CELL ...` (continuation lines joined)."""
     if not spice.is_file():
-        fail(f"schematic {spice} is missing")
+        raise LayoutError(f"schematic {spice} is missing")
     text = re.sub(r"\n\+", " ", spice.read_text())
     for line in text.splitlines():
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
             return [w for w in words[2:] if "=" not in w]
-    fail(f"{spice} has no .subckt {cell}")
+    raise LayoutError(f"{spice} has no .subckt {cell}")
 
 
 def verilog_directions(verilog, cell):
     """{port: 'INPUT' | 'OUTPUT' | 'INOUT'} from the module's declarations."""
     if not verilog.is_file():
-        fail(f"Verilog model {verilog} is missing")
+        raise LayoutError(f"Verilog model {verilog} is missing")
     text = re.sub(r"//[^\n]*", "", verilog.read_text())
     m = re.search(rf"\bmodule\s+{re.escape(cell)}\b(.*?)\bendmodule\b", text, re.S)
     if not m:
-        fail(f"{verilog} has no module {cell}")
+        raise LayoutError(f"{verilog} has no module {cell}")
     dirs = {}
     for kind, names in re.findall(r"\b(input|output|inout)\b(?:\s+(?:wire|reg))?\s+([^;)]*)", m.group(1)):
         for name in re.split(r"[,\s]+", names.strip()):
@@ -57,19 +59,19 @@ def fmt(v):
     return f"{v / 1000:.3f}"
 
 
-def write_lef(cell, gds, out):
+def write_lef(cell, gds, out, template_path=template.TEMPLATE):
     kit = Kit()
-    tpl = load_template()
+    tpl = template.load(template_path, kit)
     gds = Path(gds)
     if not gds.is_file():
-        fail(f"layout {gds} is missing")
+        raise LayoutError(f"layout {gds} is missing")
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.cell(cell)
     if top is None:
-        fail(f"{gds} has no cell {cell}")
+        raise LayoutError(f"{gds} has no cell {cell}")
     if abs(layout.dbu - 0.001) > 1e-9:
-        fail(f"{gds}: database unit {layout.dbu}, expected 0.001 um")
+        raise LayoutError(f"{gds}: database unit {layout.dbu}, expected 0.001 um")
     folder = ROOT / "cells" / cell
     ports = subckt_ports(folder / f"{cell}.spice", cell)
     dirs = verilog_directions(folder / f"{cell}.v", cell)
@@ -94,14 +96,14 @@ def write_lef(cell, gds, out):
         for poly in pins.each_merged():
             names = {n for n, p in labels if poly.inside(p)}
             if len(names) != 1:
-                fail(f"{gds}: a {metal} pin shape at {poly.bbox()} has labels {sorted(names)}")
+                raise LayoutError(f"{gds}: a {metal} pin shape at {poly.bbox()} has labels {sorted(names)}")
             name = names.pop()
             if name not in pin_shapes:
-                fail(f"{gds}: pin {name} is not a port of .subckt {cell} {ports}")
+                raise LayoutError(f"{gds}: pin {name} is not a port of .subckt {cell} {ports}")
             pin_shapes[name].setdefault(metal, db.Region()).insert(poly)
     for p in ports:
         if not pin_shapes[p]:
-            fail(f"{gds}: port {p} of .subckt {cell} has no pin shape")
+            raise LayoutError(f"{gds}: port {p} of .subckt {cell} has no pin shape")
 
     w = width(tpl, cell)
     h = tpl["size"]["height"]
@@ -118,7 +120,7 @@ def write_lef(cell, gds, out):
             direction, use = "INOUT", POWER[p]
         else:
             if p not in dirs:
-                fail(f"{folder / (cell + '.v')} declares no direction for port {p}")
+                raise LayoutError(f"{folder / (cell + '.v')} declares no direction for port {p}")
             direction, use = dirs[p], "SIGNAL"
         lines += [f"  PIN {p}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if p in POWER:
@@ -159,5 +161,5 @@ def write_lef(cell, gds, out):
 
 if __name__ == "__main__":
     if len(sys.argv) != 4:
-        sys.exit("usage: lef.py CELL IN.gds OUT.lef")
-    write_lef(*sys.argv[1:])
+        sys.exit("usage: python -m layout.lef CELL IN.gds OUT.lef")
+    exit_on_error(write_lef, *sys.argv[1:])

@@ -1,6 +1,6 @@
 """Checks of the slices' LEF views against tech/slice_template.toml.
 
-    python layout/lef_check.py LEF...
+    python -m layout.lef_check LEF...
 
 Two findings of the design review:
   A4  every pin keeps its setback ([setback]) from the top and bottom edges;
@@ -10,7 +10,7 @@ Prints one line per problem, each naming the file and line, and exits 1;
 prints "lef ok" and exits 0 when there is none. A missing or unreadable file,
 and a line of a PIN or a SIZE line that the reader cannot parse, are problems.
 Setbacks, track positions, widths and the height come from the template
-through layout/frame.py. Lengths are um in the LEF and in messages, compared
+through layout/template.py. Lengths are um in the LEF and in messages, compared
 in the layout's database unit, 1 nm (layout/draw.py, DBU).
 """
 
@@ -18,9 +18,10 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import DBU  # noqa: E402
-from frame import load_template, setback, sites, width  # noqa: E402
+from .draw import DBU
+from .errors import LayoutError
+from .template import load as load_template
+from .template import setback, sites, width
 
 # The rails' nets (layout/frame.py, Frame.draw): Metal1, SHAPE ABUTMENT, exempt
 # from the setback (design review, A4).
@@ -225,9 +226,13 @@ def size_problems(lef_path, tpl):
 
 def main(argv):
     if not argv:
-        sys.stderr.write("usage: python layout/lef_check.py LEF...\n")
+        sys.stderr.write("usage: python -m layout.lef_check LEF...\n")
         return 2
-    tpl = load_template()
+    try:
+        tpl = load_template()
+    except LayoutError as err:
+        print(err)
+        return 1
     problems = []
     for path in argv:
         try:

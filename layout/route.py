@@ -16,7 +16,8 @@ import heapq
 import klayout.db as db
 import numpy as np
 
-from draw import DBU, ROUTE_GRID, fail
+from .draw import DBU, ROUTE_GRID
+from .errors import LayoutError
 
 GRID = ROUTE_GRID   # um between centreline points
 STEP_COST = {0: 2, 1: 1}   # per grid step on Metal1, Metal2 (in the net's lane)
@@ -25,7 +26,7 @@ VIA_COST = 20
 TURN_COST = 3
 
 
-class RouteError(Exception):
+class RouteError(LayoutError):
     """A net that could not be joined; .net names it, .target the terminal."""
 
     def __init__(self, net, message, target=None):
@@ -315,7 +316,8 @@ class Router:
             net = queue.pop(0)
             count += 1
             if count > limit:
-                raise RouteError(net, f"{self.cv.name}: no routing found in {limit} tries")
+                raise RouteError(net, f"{self.cv.name}: net {net} not routed: no routing of all "
+                                      f"nets found in {limit} tries (route_all limit)")
             self.routed.pop(net, None)
             try:
                 self.route(net, nets[net], (lanes or {}).get(net))
@@ -327,7 +329,8 @@ class Router:
                             if n != net and not (win & (self._net_region("Metal1", n)
                                                         + self._net_region("Metal2", n))).is_empty()]
                 if not blockers:
-                    raise
+                    raise RouteError(net, f"{err} (try {count} of at most {limit}; no other "
+                                          f"net's wire lies within 1 um to rip up)", err.target) from None
                 for b in blockers:
                     self.routed.pop(b, None)
                 queue = [net] + blockers + [n for n in queue if n not in blockers]

@@ -1,13 +1,17 @@
-"""Tests of the build (design review, A1) and of the slice generators'
-determinism.
+"""Tests of the build (design review, A1), of the slice generators'
+determinism, and of the rule table's tie to PDK_ROOT in the Makefile.
 
 A1: `make build` in a fresh clone of HEAD rewrites no tracked file and leaves
 no untracked file outside the ignored build/ and .venv/.
 Determinism: each generator named on the Makefile's CELLS line, run twice,
 writes byte-identical GDS (draw.py writes without timestamps).
+PDK_ROOT: after a build, `make build/rules.json PDK_ROOT=/nonexistent` reads
+the kit again and fails naming the missing file (it said "Nothing to be done").
 """
 
+import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -18,8 +22,9 @@ BUILD_TIMEOUT_S = 900   # `make -j4 build` takes about a minute
 CELL_TIMEOUT_S = 300
 
 
-def run(cmd, cwd, timeout):
-    return subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout)
+def run(cmd, cwd, timeout, **env):
+    return subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout,
+                          env=dict(os.environ, PYTHONPATH=str(cwd), **env))
 
 
 def output(proc):
@@ -75,3 +80,28 @@ def test_same_bytes_sees_one_changed_byte(tmp_path):
     b.write_bytes(bytes(range(63)) + b"\x00")
     assert same_bytes(a, a)
     assert not same_bytes(a, b)
+
+
+def copy_of_work_tree(root, dest):
+    """The files git would commit (tracked and new, ignored ones left out)."""
+    proc = run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"], root, 60)
+    assert proc.returncode == 0, output(proc)
+    for rel in filter(None, proc.stdout.split("\0")):
+        if (root / rel).is_file():
+            (dest / rel).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(root / rel, dest / rel)
+    return dest
+
+
+def test_rule_table_is_read_again_for_another_pdk_root(tmp_path):
+    tree = copy_of_work_tree(repo_root(), tmp_path / "tree")
+    made = run(["make", "build/rules.json", f"PY={sys.executable}"], tree, CELL_TIMEOUT_S)
+    assert made.returncode == 0, output(made)
+    moved = run(["make", "build/rules.json", f"PY={sys.executable}", "PDK_ROOT=/nonexistent"],
+                tree, CELL_TIMEOUT_S)
+    assert moved.returncode != 0, output(moved)
+    assert "Nothing to be done" not in moved.stdout + moved.stderr
+    assert "/nonexistent/ihp-sg13g2/" in moved.stderr and "not found" in moved.stderr, output(moved)
+    assert not (tree / "build" / "rules.json").exists(), "a failed run left the old table"
+    again = run(["make", "build/rules.json", f"PY={sys.executable}"], tree, CELL_TIMEOUT_S)
+    assert again.returncode == 0 and "rules.rule_table" in again.stdout, output(again)

@@ -1,14 +1,17 @@
 """The frame's own checks (layout/frame.py): a core past the slice's width
 stops with the width it needs; a reserved track taken by a slice's own metal
-stops naming the track; the pin setback is enforced when a pin is drawn."""
+stops naming the track; the pin setback is enforced when a pin is drawn.
+Each stop is a LayoutError whose message names the cause."""
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from layout.errors import LayoutError
+from layout.frame import Frame
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "layout"))
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -18,16 +21,16 @@ def rules():
 
 
 def frame():
-    from frame import Frame
     f = Frame("fill_slice")
     f.draw()
     return f
 
 
 def stops(fn, *args):
-    with pytest.raises(SystemExit) as err:
+    """The message of the LayoutError that FN(*ARGS) raises."""
+    with pytest.raises(LayoutError) as err:
         fn(*args)
-    return err.value.code
+    return str(err.value)
 
 
 def test_core_inside_width_passes():
@@ -35,17 +38,15 @@ def test_core_inside_width_passes():
     f.check_fits(0.105, f.w - 0.105)
 
 
-def test_core_one_grid_step_too_wide_stops_with_the_width(capsys):
+def test_core_one_grid_step_too_wide_stops_with_the_width():
     f = frame()
-    assert stops(f.check_fits, 0.105, f.w - 0.105 + 0.005) == 1
-    err = capsys.readouterr().err
+    err = stops(f.check_fits, 0.105, f.w - 0.105 + 0.005)
     assert "needs 9.605 um, 21 sites" in err and "widen" in err
 
 
-def test_core_too_near_the_left_side_stops(capsys):
+def test_core_too_near_the_left_side_stops():
     f = frame()
-    assert stops(f.check_fits, 0.100, 5.0) == 1
-    assert "closer than 0.105" in capsys.readouterr().err
+    assert "closer than 0.105" in stops(f.check_fits, 0.100, 5.0)
 
 
 def test_free_tracks_pass():
@@ -53,12 +54,11 @@ def test_free_tracks_pass():
 
 
 @pytest.mark.parametrize("track", ["SCK", "CI_OUT"])
-def test_own_metal_on_a_track_stops(track, capsys):
+def test_own_metal_on_a_track_stops(track):
     f = frame()
     x = f.track_x(track)
     f.cv.box("Metal2", x - 0.1, 1.0, x + 0.1, 1.5)
-    assert stops(f.check_tracks_free) == 1
-    assert f"reserved track {track}" in capsys.readouterr().err
+    assert f"reserved track {track}" in stops(f.check_tracks_free)
 
 
 def test_metal_joined_to_the_tracks_own_pin_passes():
@@ -69,17 +69,15 @@ def test_metal_joined_to_the_tracks_own_pin_passes():
     f.check_tracks_free()
 
 
-def test_pin_inside_its_setback_stops(capsys):
+def test_pin_inside_its_setback_stops():
     f = frame()
-    assert stops(f.track_pin, "CI", "CI_IN", 0.305, 1.0) == 1
-    assert "closer than 0.31" in capsys.readouterr().err
+    assert "closer than 0.31" in stops(f.track_pin, "CI", "CI_IN", 0.305, 1.0)
     f.track_pin("CI", "CI_IN", 0.31, 1.0)
 
 
-def test_pin_metal_reaching_the_next_track_stops(capsys):
+def test_pin_metal_reaching_the_next_track_stops():
     f = frame()
     x = f.track_x("CI_IN")
     f.track_pin("CI", "CI_IN", 1.0, 2.0)
     f.cv.box("Metal2", x - 0.40, 1.4, x, 1.6)   # into CI_OUT's band, 0.48 um away
-    assert stops(f.check_tracks_free) == 1
-    assert "reserved track CI_OUT" in capsys.readouterr().err
+    assert "reserved track CI_OUT" in stops(f.check_tracks_free)

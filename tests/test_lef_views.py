@@ -6,26 +6,28 @@ The failing cases are lef/fill_slice.lef with one pin or the SIZE line changed,
 written to tmp_path, and the garbled files of tests/cases/lef/. Lengths are um.
 """
 
+import os
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from layout.lef_check import setback_problems, size_problems
+from layout.template import TEMPLATE
+from layout.template import load as load_template
+
 REPO = Path(__file__).resolve().parents[1]
-SCRIPT = REPO / "layout" / "lef_check.py"
 CASES = REPO / "tests" / "cases" / "lef"
 BASE = REPO / "lef" / "fill_slice.lef"
-sys.path.insert(0, str(REPO / "layout"))
-from frame import TEMPLATE, load_template  # noqa: E402
-from lef_check import setback_problems, size_problems  # noqa: E402
 
 TPL = load_template()
 H = TPL["size"]["height"]
 
 
 def cli(*args):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
+    return subprocess.run([sys.executable, "-m", "layout.lef_check", *map(str, args)], cwd=REPO,
+                          env=dict(os.environ, PYTHONPATH=str(REPO)),
                           capture_output=True, text=True, timeout=120)
 
 

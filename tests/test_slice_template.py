@@ -1,10 +1,12 @@
-"""Tests of layout/template_check.py against tech/slice_template.toml.
+"""Tests of the template's checks (layout/template.py, and its command
+layout/template_check.py) against tech/slice_template.toml.
 
 Each variant is a copy of the committed template changed in one place; it must
 add a problem naming the changed key to those of the committed template.
 """
 
 import copy
+import os
 import subprocess
 import sys
 import tomllib
@@ -12,13 +14,11 @@ from pathlib import Path
 
 import pytest
 
+from layout.kit import Kit
+from layout.template import REQUIRED, REVIEW_SETBACK, check_template
+
 REPO = Path(__file__).resolve().parents[1]
-SCRIPT = REPO / "layout" / "template_check.py"
 TEMPLATE = REPO / "tech" / "slice_template.toml"
-sys.path.insert(0, str(REPO / "layout"))
-from draw import Kit  # noqa: E402
-from frame import REQUIRED  # noqa: E402
-from template_check import REVIEW_SETBACK, check_template  # noqa: E402
 
 
 @pytest.fixture(scope="module")
@@ -39,7 +39,8 @@ def new_problems(tpl, kit, change):
 
 
 def cli(*args):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
+    return subprocess.run([sys.executable, "-m", "layout.template_check", *map(str, args)],
+                          cwd=REPO, env=dict(os.environ, PYTHONPATH=str(REPO)),
                           capture_output=True, text=True, timeout=120)
 
 

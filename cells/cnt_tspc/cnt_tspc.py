@@ -5,14 +5,17 @@ compares them) in a PMOS and an NMOS row on the frame, with the cell's own
 placement and maze routing (layout/README.md says why not lclayout).
 
     python cells/cnt_tspc/cnt_tspc.py build/gds/cnt_tspc.gds
+
+build() goes step by step: rows (placement, then the width check), gate
+lines, bridges, contacts, pins, routing; it returns the checked drawing and
+main() writes it. New bit cells copy this shape.
 """
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "layout"))
-from draw import ROUTE_GRID, draw_row, fail, place_columns, snap_out  # noqa: E402
-from frame import Frame  # noqa: E402
-from route import RouteError, Router  # noqa: E402
+from layout.draw import ROUTE_GRID, draw_row, place_columns, snap_out
+from layout.errors import exit_on_error
+from layout.frame import Frame
+from layout.route import Router
 
 # Rows, left to right: ("d", net, contacted) regions and ("g", column, device,
 # W um, L um) gates. Columns shared by both rows share one GatPoly line but
@@ -33,8 +36,11 @@ NMOS = [("d", "B2", 1), ("g", "k1", "NKX", 0.15, 1.00), ("d", "X", 1),
         ("g", "k9", "NKZ", 0.15, 0.50), ("d", "VSS", 1), ("g", "k10", "N7", 0.30, 0.13),
         ("d", "Q", 1)]
 
+# The one column whose line is cut in two: P3 (CI) above, N2 (X) below. Its
+# NMOS half is named SPLIT + "n" where the two halves differ.
+SPLIT = "k4"
 # Gate contacts in the band between the rows: column -> (net, cont centre x
-# offset from the gate's left edge um, cont centre y um). Shared lines take
+# offset from the gate's centre um, cont centre y um). Shared lines take
 # one; k3 and the P3 half of k4 share a GatPoly bridge, as do k9 and k10.
 # The offsets keep each Cont's Metal1 M1.b (0.18) from the neighbouring Cont
 # columns and each pad GatPoly Gat.b (0.18) from the next line.
@@ -44,12 +50,13 @@ PADS = {"k1": ("Y", 0.0, 1.50), "k2": ("Z", 0.085, 1.60), "k4n": ("X", -0.115, 1
 # GatPoly bridges: net, first line, last line, y um, Cont x offset from the
 # first line's right edge um.
 BRIDGES = [("CI", "k3", "k4", 2.16, 0.19), ("QN", "k9", "k10", 1.70, 0.205)]
-# Supply Cont columns stay near their rail, clear of the gate contacts.
+# Supply Cont columns stay near their rail, clear of the gate contacts (y um).
 VDD_CONT_FROM, VSS_CONT_TO = 2.60, 1.00
 
 # Extra space before some columns (um): room for the routes between the rows.
 EXTRA = {"k2": 0.30, "k3": 0.20, "k4": 0.25, "k7": 0.20}
 
+# Pins on the template's chain tracks: net -> (track, y1, y2) um.
 PINS = {"CI": ("CI_IN", 0.80, 2.90), "QN": ("CI_OUT", 0.80, 2.90)}
 Q_PIN_X = 8.40                             # Metal2, a free track of the template
 ROUTE_ORDER = ["X", "B2", "C3", "Y", "Z", "QN", "Q", "CI"]
@@ -57,144 +64,203 @@ ROUTE_ORDER = ["X", "B2", "C3", "Y", "Z", "QN", "Q", "CI"]
 LANES = {"B2": 0.50, "C3": 0.50, "Z": 0.96, "QN": 1.32, "CI": 1.80, "X": 2.28, "Y": 2.72, "Q": 3.10}
 
 
-def build(out, order=ROUTE_ORDER):
-    f = Frame("cnt_tspc")
-    f.draw()
-    k, t, cv = f.kit, f.tpl, f.cv
-    x0 = k.rule("Act.b") / 2
-    x = place_columns(k, [PMOS, NMOS], x0, EXTRA)
-    nband = tuple(t["bands"]["nmos_activ_y"])
-    pband = tuple(t["bands"]["pmos_activ_y"])
-    def span(net, y1, y2):
+def on_route_grid(v):
+    return round(round(v / ROUTE_GRID) * ROUTE_GRID, 6)
+
+
+class TspcLayout:
+    """cnt_tspc being drawn: the frame, the router and each net's terminals."""
+
+    def __init__(self):
+        self.frame = Frame("cnt_tspc")
+        self.frame.draw()
+        kit = self.frame.kit
+        self.cv = self.frame.cv
+        # Rule values used below (um), each bound once.
+        self.gate_extension = kit.rule("Gat.c")      # GatPoly past Activ
+        self.cont_size = kit.rule("Cnt.a")           # Cont side
+        self.poly_around_cont = kit.rule("Cnt.d")    # GatPoly enclosure of Cont
+        self.metal1_endcap = kit.rule("M1.c1")       # Metal1 past Cont at its ends
+        self.metal2_width = kit.rule("M2.a")
+        self.half_activ_space = kit.rule("Act.b") / 2  # keeps the core abuttable
+        rails = self.frame.tpl["rails"]
+        self.vss_rail_top = rails["vss_y"] + rails["height"] / 2
+        self.vdd_rail_bottom = rails["vdd_y"] - rails["height"] / 2
+        self.terminals = {}    # net -> [(layer, box um)]
+
+    # -- step 1: rows ----------------------------------------------------------
+    def place_rows(self):
+        """Gate columns packed from the left at the kit's spacings, both rows'
+        Activ and Cont columns drawn; then the core's width is checked, before
+        any routing (a core too wide stops here with the width it needs)."""
+        bands = self.frame.tpl["bands"]
+        self.column_x = place_columns(self.frame.kit, [PMOS, NMOS], self.half_activ_space, EXTRA)
+        self.p_channels, self.p_conts, p_extent = draw_row(
+            self.cv, PMOS, self.column_x, tuple(bands["pmos_activ_y"]), top_aligned=True,
+            cont_span=self.supply_cont_span)
+        self.n_channels, self.n_conts, n_extent = draw_row(
+            self.cv, NMOS, self.column_x, tuple(bands["nmos_activ_y"]), top_aligned=False,
+            cont_span=self.supply_cont_span)
+        self.core = (min(p_extent[0], n_extent[0]), max(p_extent[1], n_extent[1]))
+        self.frame.check_fits(*self.core)
+
+    @staticmethod
+    def supply_cont_span(net, y1, y2):
+        """A supply's Cont column only near its rail (VDD_CONT_FROM, VSS_CONT_TO)."""
         if net == "VDD":
             return max(y1, VDD_CONT_FROM), y2
         if net == "VSS":
             return y1, min(y2, VSS_CONT_TO)
         return y1, y2
-    pch, pcont, pext = draw_row(cv, PMOS, x, pband, top_aligned=True, cont_span=span)
-    nch, ncont, next_ = draw_row(cv, NMOS, x, nband, top_aligned=False, cont_span=span)
 
-    gc, gd = k.rule("Gat.c"), k.rule("Gat.d")
-    ca, cd = k.rule("Cnt.a"), k.rule("Cnt.d")
-    m1c1 = k.rule("M1.c1")
-    rails = t["rails"]
-    vss_top = rails["vss_y"] + rails["height"] / 2
-    vdd_bot = rails["vdd_y"] - rails["height"] / 2
-    w, h = f.w, f.h
-    owner = {track: net for net, (track, _, _) in PINS.items()}
-    rt = Router(cv, w, h, tracks={x_t: owner.get(tr) for tr, x_t in t["tracks"]["Metal2"].items()})
-    rt.add("Metal1", "VSS", (0, vss_top - rails["height"], w, vss_top))
-    rt.add("Metal1", "VDD", (0, vdd_bot, w, vdd_bot + rails["height"]))
+    def start_router(self):
+        """The router over the slice, the rails as VSS and VDD shapes, every
+        Metal2 track kept free but for the net whose pin is on it."""
+        tpl, frame = self.frame.tpl, self.frame
+        pin_owner = {track: net for net, (track, _, _) in PINS.items()}
+        self.router = Router(self.cv, frame.w, frame.h,
+                             tracks={x: pin_owner.get(track)
+                                     for track, x in tpl["tracks"]["Metal2"].items()})
+        rail_h = tpl["rails"]["height"]
+        self.router.add("Metal1", "VSS", (0, self.vss_rail_top - rail_h, frame.w, self.vss_rail_top))
+        self.router.add("Metal1", "VDD", (0, self.vdd_rail_bottom, frame.w, self.vdd_rail_bottom + rail_h))
 
-    # GatPoly: one line per column, from below its lowest channel to above its
-    # highest, or to its pad or bridge.
-    gates = {}
-    for row, ch in ((NMOS, nch), (PMOS, pch)):
-        for it in row:
-            if it[0] == "g":
-                gates.setdefault(it[1], []).append(ch[it[2]])
-    split = {"k4"}   # P3 and N2 share the column but not the net
-    ends = {}        # column -> (y1, y2) of its line
-    for col, chans in gates.items():
-        y1 = min(c[1] for c in chans) - gc
-        y2 = max(c[3] for c in chans) + gc
-        ends[col] = [round(y1, 6), round(y2, 6)]
-    terms = {}
+    def terminal(self, net, layer, box):
+        self.terminals.setdefault(net, []).append((layer, box))
+        self.router.add(layer, net, box)
 
-    def term(net, layer, box):
-        terms.setdefault(net, []).append((layer, box))
-        rt.add(layer, net, box)
+    def gate_contact(self, net, cx, cy, line_x1, line_x2):
+        """A Cont on a GatPoly pad centred at (cx, cy), the pad joined to the
+        gate line from line_x1 to line_x2, and its Metal1, a terminal of NET."""
+        pad_half = self.cont_size / 2 + self.poly_around_cont
+        half = self.cont_size / 2
+        self.cv.box("GatPoly", min(line_x1, cx - pad_half), cy - pad_half,
+                    max(line_x2, cx + pad_half), cy + pad_half)
+        self.cv.box("Cont", cx - half, cy - half, cx + half, cy + half)
+        metal1 = snap_out((cx - half, cy - half - self.metal1_endcap,
+                           cx + half, cy + half + self.metal1_endcap))
+        self.cv.box("Metal1", *metal1)
+        self.terminal(net, "Metal1", metal1)
+        self.router.keep_landing(net, cx, cy)
 
-    def pad(net, cx, cy, gx1, gx2):
-        """Cont on a GatPoly pad at (cx, cy), joined to the gate line x gx1..gx2."""
-        e = ca / 2 + cd
-        cv.box("GatPoly", min(gx1, cx - e), cy - e, max(gx2, cx + e), cy + e)
-        cv.box("Cont", cx - ca / 2, cy - ca / 2, cx + ca / 2, cy + ca / 2)
-        m = snap_out((cx - ca / 2, cy - ca / 2 - m1c1, cx + ca / 2, cy + ca / 2 + m1c1))
-        cv.box("Metal1", *m)
-        term(net, "Metal1", m)
-        rt.keep_landing(net, cx, cy)
+    # -- step 2: gate lines ------------------------------------------------------
+    def gate_lengths(self):
+        """{column: L um}; the split column's NMOS half as SPLIT + 'n'."""
+        return {item[1] + ("n" if (item[1] == SPLIT and row is NMOS) else ""): item[4]
+                for row in (PMOS, NMOS) for item in row if item[0] == "g"}
 
-    def on_grid(v):
-        return round(round(v / ROUTE_GRID) * ROUTE_GRID, 6)
-
-    L = {it[1] + ("n" if (it[1] in split and row is NMOS) else ""): it[4]
-         for row in (PMOS, NMOS) for it in row if it[0] == "g"}
-    for col in gates:
-        gx1 = x[col]
-        if col in split:
-            pc, nc = pch["P3"], nch["N2"]
-            # N2: up to its pad; P3: down to the CI bridge
-            ny2 = PADS["k4n"][2] + ca / 2 + cd
-            cv.box("GatPoly", gx1, nc[1] - gc, round(gx1 + L["k4n"], 6), ny2)
-            pad("X", on_grid(gx1 + PADS["k4n"][1] + L["k4n"] / 2), PADS["k4n"][2], gx1, round(gx1 + L["k4n"], 6))
-            by = BRIDGES[0][3]
-            cv.box("GatPoly", gx1, by - ca / 2 - cd, round(gx1 + L[col], 6), pc[3] + gc)
-            continue
-        y1, y2 = ends[col]
-        gx2 = round(gx1 + L[col], 6)
-        if col in PADS:
-            net, dx, cy = PADS[col]
-            y1 = min(y1, cy - ca / 2 - cd)
-            y2 = max(y2, cy + ca / 2 + cd)
-            cv.box("GatPoly", gx1, y1, gx2, y2)
-            pad(net, on_grid(gx1 + L[col] / 2 + dx), cy, gx1, gx2)
-        else:
-            cv.box("GatPoly", gx1, y1, gx2, y2)
-    for net, a, b, by, dx in BRIDGES:
-        xa = round(x[a], 6)
-        xb = round(x[b] + L[b], 6)
-        e = ca / 2 + cd
-        cv.box("GatPoly", xa, by - e, xb, by + e)
-        cx = on_grid(x[a] + L[a] + dx)
-        pad(net, cx, by, cx, cx)
-
-    # Source and drain contacts: Metal1 over each Cont column; supplies run
-    # to their rail, signals become terminals of the router.
-    for conts in (pcont, ncont):
-        for net, xc, yb, yt in conts:
-            m = snap_out((xc - ca / 2, yb - m1c1, xc + ca / 2, yt + m1c1))
-            if net == "VDD":
-                m = (m[0], m[1], m[2], vdd_bot + 0.01)
-                cv.box("Metal1", *m)
-                rt.add("Metal1", "VDD", m)
-            elif net == "VSS":
-                m = (m[0], vss_top - 0.01, m[2], m[3])
-                cv.box("Metal1", *m)
-                rt.add("Metal1", "VSS", m)
+    def draw_gate_lines(self):
+        """One GatPoly line per column from Gat.c below its lowest channel to
+        Gat.c above its highest, or on to its pad; the split column as two."""
+        channels = {}
+        for row, row_channels in ((NMOS, self.n_channels), (PMOS, self.p_channels)):
+            for item in row:
+                if item[0] == "g":
+                    channels.setdefault(item[1], []).append(row_channels[item[2]])
+        length = self.gate_lengths()
+        pad_half = self.cont_size / 2 + self.poly_around_cont
+        for col, col_channels in channels.items():
+            x1 = self.column_x[col]
+            if col == SPLIT:
+                self.draw_split_line(x1, length, pad_half)
+                continue
+            y1 = round(min(c[1] for c in col_channels) - self.gate_extension, 6)
+            y2 = round(max(c[3] for c in col_channels) + self.gate_extension, 6)
+            x2 = round(x1 + length[col], 6)
+            if col in PADS:
+                net, dx, cy = PADS[col]
+                y1 = min(y1, cy - pad_half)
+                y2 = max(y2, cy + pad_half)
+                self.cv.box("GatPoly", x1, y1, x2, y2)
+                self.gate_contact(net, on_route_grid(x1 + length[col] / 2 + dx), cy, x1, x2)
             else:
-                cv.box("Metal1", *m)
-                term(net, "Metal1", m)
-                rt.keep_landing(net, xc, round(round((m[1] + m[3]) / 2 / ROUTE_GRID) * ROUTE_GRID, 6))
+                self.cv.box("GatPoly", x1, y1, x2, y2)
 
-    # Pins: CI and QN on their chain tracks, Q on a free Metal2 track.
-    for net, (track, y1, y2) in PINS.items():
-        box = f.track_pin(net, track, y1, y2)
-        term(net, "Metal2", box)
-    # Q: a Metal2 pin on a free track beside its drain columns, from the
-    # NMOS drain's height to the PMOS drain's (the router joins them).
-    qs = terms["Q"]
-    hw2 = k.rule("M2.a") / 2
-    qbox = (Q_PIN_X - hw2, min(b[1] for _, b in qs), Q_PIN_X + hw2, max(b[3] for _, b in qs))
-    cv.box("Metal2", *qbox)
-    f.pin("Q", "Metal2", qbox)
-    term("Q", "Metal2", qbox)
+    def draw_split_line(self, x1, length, pad_half):
+        """N2 (X) from below its channel up to its pad; P3 (CI) from the CI
+        bridge up past its channel."""
+        n_channel, p_channel = self.n_channels["N2"], self.p_channels["P3"]
+        n_len, p_len = length[SPLIT + "n"], length[SPLIT]
+        net, dx, cy = PADS[SPLIT + "n"]
+        self.cv.box("GatPoly", x1, n_channel[1] - self.gate_extension,
+                    round(x1 + n_len, 6), cy + pad_half)
+        self.gate_contact(net, on_route_grid(x1 + dx + n_len / 2), cy, x1, round(x1 + n_len, 6))
+        bridge_y = BRIDGES[0][3]
+        self.cv.box("GatPoly", x1, bridge_y - pad_half, round(x1 + p_len, 6),
+                    p_channel[3] + self.gate_extension)
 
-    rt.route_all(terms, order, lanes=LANES)
-    rt.finish()
-    left = min(pext[0], next_[0])
-    right = max(pext[1], next_[1])
-    f.finish(out, core=(left, right))
+    # -- step 3: bridges ----------------------------------------------------------
+    def draw_bridges(self):
+        """A GatPoly bar across two gate lines with one gate contact on it."""
+        length = self.gate_lengths()
+        pad_half = self.cont_size / 2 + self.poly_around_cont
+        for net, first, last, y, dx in BRIDGES:
+            x1 = round(self.column_x[first], 6)
+            x2 = round(self.column_x[last] + length[last], 6)
+            self.cv.box("GatPoly", x1, y - pad_half, x2, y + pad_half)
+            cx = on_route_grid(self.column_x[first] + length[first] + dx)
+            self.gate_contact(net, cx, y, cx, cx)
+
+    # -- step 4: contacts ------------------------------------------------------
+    def draw_contacts(self):
+        """Metal1 over each source and drain Cont column: a supply's runs into
+        its rail, a signal's becomes a terminal of the router."""
+        for conts in (self.p_conts, self.n_conts):
+            for net, xc, y1, y2 in conts:
+                half = self.cont_size / 2
+                metal1 = snap_out((xc - half, y1 - self.metal1_endcap,
+                                   xc + half, y2 + self.metal1_endcap))
+                if net == "VDD":
+                    metal1 = (metal1[0], metal1[1], metal1[2], self.vdd_rail_bottom + 0.01)
+                    self.cv.box("Metal1", *metal1)
+                    self.router.add("Metal1", "VDD", metal1)
+                elif net == "VSS":
+                    metal1 = (metal1[0], self.vss_rail_top - 0.01, metal1[2], metal1[3])
+                    self.cv.box("Metal1", *metal1)
+                    self.router.add("Metal1", "VSS", metal1)
+                else:
+                    self.cv.box("Metal1", *metal1)
+                    self.terminal(net, "Metal1", metal1)
+                    self.router.keep_landing(net, xc, on_route_grid((metal1[1] + metal1[3]) / 2))
+
+    # -- step 5: pins ----------------------------------------------------------
+    def draw_pins(self):
+        """CI and QN on their chain tracks; Q on a free Metal2 track beside its
+        drain columns, from the NMOS drain's height to the PMOS drain's."""
+        for net, (track, y1, y2) in PINS.items():
+            self.terminal(net, "Metal2", self.frame.track_pin(net, track, y1, y2))
+        q_terms = self.terminals["Q"]
+        half = self.metal2_width / 2
+        q_box = (Q_PIN_X - half, min(b[1] for _, b in q_terms),
+                 Q_PIN_X + half, max(b[3] for _, b in q_terms))
+        self.cv.box("Metal2", *q_box)
+        self.frame.pin("Q", "Metal2", q_box)
+        self.terminal("Q", "Metal2", q_box)
+
+    # -- step 6: routing -------------------------------------------------------
+    def route(self, order):
+        self.router.route_all(self.terminals, order, lanes=LANES)
+        self.router.finish()
+
+
+def build(order=ROUTE_ORDER):
+    """The drawn and checked cnt_tspc (a Frame); the caller writes it."""
+    cell = TspcLayout()
+    cell.place_rows()
+    cell.start_router()
+    cell.draw_gate_lines()
+    cell.draw_bridges()
+    cell.draw_contacts()
+    cell.draw_pins()
+    cell.route(order)
+    return cell.frame.check(core=cell.core)
 
 
 def main(out):
-    try:
-        build(out)
-    except RouteError as err:
-        fail(str(err))
+    build().write(out)
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit("usage: cnt_tspc.py OUT.gds")
-    main(sys.argv[1])
+    exit_on_error(main, sys.argv[1])

@@ -4,19 +4,23 @@ template's tracks left free, no device (architecture, section 1).
     python cells/fill_slice/fill_slice.py build/gds/fill_slice.gds
 """
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "layout"))
-from frame import Frame  # noqa: E402
+from layout.errors import exit_on_error
+from layout.frame import Frame
 
 
-def build(out):
+def build():
+    """The drawn and checked slice (a Frame); the caller writes it."""
     f = Frame("fill_slice")
     f.draw()
-    f.finish(out)
+    return f.check()
+
+
+def main(out):
+    build().write(out)
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit("usage: fill_slice.py OUT.gds")
-    build(sys.argv[1])
+    exit_on_error(main, sys.argv[1])

@@ -5,26 +5,22 @@ NMOS band across the whole width, each joined to its rail by Metal1 straps
     python cells/tap_slice/tap_slice.py build/gds/tap_slice.gds
 """
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "layout"))
-from draw import cont_column  # noqa: E402
-from frame import Frame  # noqa: E402
+from layout.draw import cont_column
+from layout.errors import exit_on_error
+from layout.frame import Frame
 
 
-def build(out):
+def build():
+    """The drawn and checked slice (a Frame); the caller writes it."""
     f = Frame("tap_slice")
-    f.draw()
+    f.draw(implants=False)   # pSD over the PMOS band only at its two ends, below
     k, t, cv, w = f.kit, f.tpl, f.cv, f.w
     wl, tp = t["wells"], t["taps"]
     # pSD stays on the sides of the PMOS band (the template's abutment edge),
     # at least pSD.a wide; between them the band is n+ tie.
     side = round(wl["psd_past_side"] + k.rule("pSD.a"), 6)   # 0.38 past x = -0.07
     psd_end = round(side - wl["psd_past_side"], 6)
-    # The frame drew the whole pSD band; redraw it as two side pieces.
-    import klayout.db as db
-    psd = cv.layout.layer(*k.layer("pSD"))
-    cv.cell.shapes(psd).clear()
     y1, y2 = wl["psd_pmos_y"]
     cv.box("pSD", -wl["psd_past_side"], y1, psd_end, y2)
     cv.box("pSD", w - psd_end, y1, w + wl["psd_past_side"], y2)
@@ -42,8 +38,7 @@ def build(out):
     cv.box("Activ", px1 + k.rule("pSD.c1"), tp["ptap_activ_y"][0],
            w - px1 - k.rule("pSD.c1"), py2)
     cv.box("pSD", px1, wl["psd_ptap_y"][0], w - px1, py2 + k.rule("pSD.c1"))
-    y1p, y2p = wl["psd_ptap_y"]
-    cv.box("pSD", -wl["psd_past_side"], y1p, w + wl["psd_past_side"], y2p)
+    f.draw_implants(pmos_band=False)
     # Straps: a Cont column and a Metal1 strap in every second site, on the
     # site centre, under the strip's own Cont.
     enc = k.rule("Cnt.c")
@@ -59,10 +54,14 @@ def build(out):
         cv.box("Metal1", x - m1 / 2, ny1, x + m1 / 2, t["rails"]["vdd_y"])
         cont_column(cv, x, bot_strip, py2 - enc)
         cv.box("Metal1", x - m1 / 2, t["rails"]["vss_y"], x + m1 / 2, py2)
-    f.finish(out, core=(nx1, w - nx1))
+    return f.check(core=(nx1, w - nx1))
+
+
+def main(out):
+    build().write(out)
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit("usage: tap_slice.py OUT.gds")
-    build(sys.argv[1])
+    exit_on_error(main, sys.argv[1])

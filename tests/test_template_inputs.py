@@ -1,0 +1,138 @@
+"""Bad slice templates (issue 'Repairs from the first review', part 4): each is
+refused by the one reader (layout/template.py) with the file and the key
+named, before a generator or the LEF writer draws anything.
+
+Cases: the height off the VDD rail and off the kit's CoreSite (4.00 um, and
+one grid step past 3.78); a [[widen]] row with a misspelt or missing key or a
+site count that does not widen; size.sites as a string, read by the LEF
+writer; a missing and a garbled file. Each variant is the committed template
+with one change, written to tmp_path.
+"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from layout import template
+from layout.errors import LayoutError
+from layout.frame import Frame
+from layout.kit import Kit
+from layout.lef import write_lef
+
+REPO = Path(__file__).resolve().parents[1]
+TEXT = template.TEMPLATE.read_text()
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+def variant(tmp_path, old, new, count=1):
+    """The committed template with OLD replaced by NEW, as a file."""
+    assert old in TEXT, old
+    path = tmp_path / "slice_template.toml"
+    path.write_text(TEXT.replace(old, new, count))
+    return path
+
+
+def with_widen(tmp_path, row):
+    """The committed template with one [[widen]] row (TOML body ROW)."""
+    text = TEXT.replace("\nwiden = []\n", "\n", 1) + f"\n[[widen]]\n{row}\n"
+    path = tmp_path / "slice_template.toml"
+    path.write_text(text)
+    return path
+
+
+def refused(path, kit, *words):
+    """load() raises naming PATH and each of WORDS; returns the message."""
+    with pytest.raises(LayoutError) as err:
+        template.load(path, kit)
+    message = str(err.value)
+    assert str(path) in message, message
+    for word in words:
+        assert word in message, message
+    return message
+
+
+def test_committed_template_loads(kit):
+    assert template.load(template.TEMPLATE, kit)["size"]["height"] == 3.78
+
+
+def test_height_400_with_its_rail_is_refused_by_the_kit_site(tmp_path, kit):
+    """The first review's case: height and VDD rail both 4.00 um."""
+    path = variant(tmp_path, "height = 3.78", "height = 4.00")
+    path.write_text(path.read_text().replace("vdd_y = 3.78", "vdd_y = 4.00"))
+    refused(path, kit, "size.height", "CoreSite height 3.78")
+
+
+@pytest.mark.parametrize("height,fails", [(3.785, True), (3.78, False)])
+def test_height_just_past_the_site(tmp_path, kit, height, fails):
+    path = variant(tmp_path, "height = 3.78", f"height = {height}")
+    path.write_text(path.read_text().replace("vdd_y = 3.78", f"vdd_y = {height}"))
+    if fails:
+        refused(path, kit, "size.height")
+    else:
+        template.load(path, kit)
+
+
+def test_height_off_the_vdd_rail(tmp_path, kit):
+    path = variant(tmp_path, "height = 3.78", "height = 4.00")
+    refused(path, kit, "size.height", "rails.vdd_y")
+
+
+def test_site_width_off_the_kit_site(tmp_path, kit):
+    path = variant(tmp_path, "site_width = 0.48", "site_width = 0.485")
+    refused(path, kit, "size.site_width", "CoreSite width 0.48")
+
+
+def test_widen_row_with_site_for_sites(tmp_path, kit):
+    """A row with `site =` for `sites =`: refused, not a KeyError in a generator."""
+    path = with_widen(tmp_path, 'cell = "cnt_tspc"\nsite = 22\nreason = "wider core"')
+    refused(path, kit, "widen[0].site: unknown key", "widen[0].sites: missing")
+    tpl = template.parse(path)
+    with pytest.raises(LayoutError, match=r"widen\[0\]\.sites: missing"):
+        Frame("cnt_tspc", kit, tpl)
+
+
+@pytest.mark.parametrize("row,key", [
+    ('sites = 22\nreason = "wider core"', "widen[0].cell: missing"),
+    ('cell = "cnt_tspc"\nsites = 22', "widen[0].reason: missing"),
+    ('cell = "cnt_tspc"\nsites = "22"\nreason = "wider core"', "widen[0].sites: '22' is not a whole number"),
+    ('cell = "cnt_tspc"\nsites = 20\nreason = "wider core"', "widen[0].sites: 20 is not more than size.sites 20"),
+])
+def test_widen_row_keys(tmp_path, kit, row, key):
+    refused(with_widen(tmp_path, row), kit, key)
+
+
+def test_widen_row_one_site_wider_passes(tmp_path, kit):
+    tpl = template.load(with_widen(tmp_path, 'cell = "cnt_tspc"\nsites = 21\nreason = "wider core"'), kit)
+    assert template.width(tpl, "cnt_tspc") == pytest.approx(10.08)
+    assert template.width(tpl, "fill_slice") == pytest.approx(9.60)
+
+
+def test_lef_writer_refuses_sites_as_a_string(tmp_path, kit):
+    path = variant(tmp_path, "sites = 20 ", 'sites = "20" ')
+    gds = REPO / "build" / "gds" / "fill_slice.gds"
+    with pytest.raises(LayoutError) as err:
+        write_lef("fill_slice", gds, tmp_path / "fill_slice.lef", path)
+    assert str(path) in str(err.value) and "size.sites: '20' is not a whole number" in str(err.value)
+    assert not (tmp_path / "fill_slice.lef").exists()
+
+
+def test_missing_template(tmp_path, kit):
+    gone = tmp_path / "none.toml"
+    with pytest.raises(LayoutError, match=re.escape(f"slice template {gone} is missing")):
+        template.load(gone, kit)
+
+
+def test_garbled_template(tmp_path, kit):
+    path = variant(tmp_path, "\n[size]\n", "\n[size\n")
+    with pytest.raises(LayoutError, match=re.escape(f"slice template {path} is garbled")):
+        template.load(path, kit)
+
+
+def test_missing_key_is_named(tmp_path, kit):
+    path = variant(tmp_path, "gate_pitch = 0.96", "")
+    refused(path, kit, "core.gate_pitch: missing")

@@ -5,9 +5,61 @@ A detector team stacks the slices into a column: counter bits, the gate that
 turns a discriminator hit into a count, the column-bus driver, and the input
 and rail protection. Every slice is drawn by its own KLayout Python generator
 on a common frame (tech/slice_template.toml) and signed off with the kit's
-own DRC and LVS. The plan and the build order are in the architecture
-document the project was started from; docs/review.md says where each
-finding of its design review stands.
+own DRC and LVS.
+
+## Two commands
+
+    make          # sets up .venv if it is missing, builds every view into build/, then signs off
+    make test     # builds, then runs pytest; ends with its "N passed" line
+
+On a fresh clone the first `make` makes a Python 3.11 venv in .venv and
+installs the project into it (`pip install -e '.[test]'`, every version pinned
+in pyproject.toml); pip prints each package as it comes, about a minute in
+all. Then the rule table, the three slices and their LEF views are built
+(under half a minute), and `signoff run signoff/slices.toml` judges them
+(about a minute). `bash .ci/run` does what CI does: it installs what the
+machine lacks (Debian packages too), then `make build`, `make test` and
+`signoff run`, printing each step's minutes.
+
+Other targets: `make build` (views only), `make signoff` (sign-off only),
+`make views` (copy the built technology file and LEF to tech/ and lef/ for a
+commit), `make setup` (the venv only), `make clean`. Generators write only
+under build/; the committed views change only by `make views`, and signoff's
+rebuilt check compares them with their twins in build/.
+
+## What it needs
+
+- `python3.11` on PATH, and the package registry (PyPI) for the first
+  `make`, which fetches klayout, numpy, pytest and lclayout, and the build
+  backend setuptools for the editable install.
+- The kit at `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to /opt/pdk). The rule
+  table (build/rules.json) records a digest of every kit file it read, and
+  the generators refuse a table read from another kit: after the kit moves or
+  changes, `make` reads it again.
+- On PATH: `signoff` (the project's sign-off), `make`, `git`, `patch`,
+  `klayout`, `magic`, `netgen`, `ngspice` and `iverilog` (which signoff
+  drives).
+
+## Where the plan and the specification live
+
+The plan (architecture) and its design review are in the shared folder beside
+this checkout, ../shared, with the two papers behind the protection scheme.
+The locked specification is ../shared/lock: its copy in this checkout is
+signoff/slices.limits.toml (the corners, every [[spec]] row and goal), which
+nobody here edits, and signoff/pending, the open rows, which may only shrink
+or narrow. docs/review.md says where each design-review finding stands.
+
+## The verdict
+
+`signoff run signoff/slices.toml` judges the library against the locked
+specification; its last line decides, and only `SIGNOFF PASS` is signed off.
+Today the run ends `SIGNOFF OPEN`: drc, lvs, pex, lef, abutment, original,
+rebuilt, lock and faults pass for the cells drawn so far, and everything else
+(Liberty, timing arcs, the routed block, the spec rows of cells not built
+yet) fails on an item that stands, with its reason, in signoff/pending; CI
+prints that list. `SIGNOFF FAIL` means that an item failed that no open row
+covers: something that passed before broke, or a new item fails. Read the
+line `FAIL  CHECK` above it and build/signoff/slices/report.json.
 
 ## Cells so far
 
@@ -19,29 +71,17 @@ finding of its design review stands.
 
 Each cell has a folder under cells/ with its schematic (NAME.spice, written
 apart from the layout), its function (NAME.v), its generator (NAME.py) and a
-README. layout/README.md says where each core comes from.
+README. layout/README.md says where each core comes from; cnt_tspc.py is the
+example a new bit cell copies.
 
-## Set-up and the two commands
+## Where the code is
 
-On a fresh machine, `bash .ci/run` does everything CI does: it makes a Python
-3.11 venv in .venv with klayout, lclayout and pytest, builds, tests and signs
-off. Outside CI, once the venv exists:
-
-    make          # builds every view into build/ and runs signoff run signoff/slices.toml
-    make test     # pytest (builds first)
-
-Other targets: `make build` (views only), `make views` (copy the built
-technology file and LEF to tech/ and lef/ for a commit), `make signoff`.
-Generators write only under build/; the committed views are refreshed only by
-`make views`, and signoff's rebuilt check compares them with their twins.
-
-## Tools the project needs
-
-On PATH: `signoff` (the project's sign-off), `make`, `git`, `klayout`,
-`magic`, `netgen` and `ngspice` (which signoff drives), and `python3.11`.
-The kit at `$PDK_ROOT/ihp-sg13g2` (default /opt/pdk).
-
-`signoff run signoff/slices.toml` judges the library against the locked
-specification in signoff/slices.limits.toml. Its last line decides: only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed stands in signoff/pending with its reason; CI prints that list.
+- rules/: the rule table, read from the kit (build/rules.json) and the lclayout
+  technology file (build/tech/sg13g2_lclayout.py).
+- layout/: a package. template.py reads and checks the slice template,
+  kit.py the rule table, frame.py draws what the template fixes, draw.py and
+  route.py the cores, lef.py the LEF views. Library code raises LayoutError
+  naming the file, key, cell or net; each command turns it into exit 1.
+- signoff/slices.toml: what signoff judges, and the faults planted in copies.
+- tests/: pytest; tests/cases/ holds inputs written here, tests/faults/ the
+  planted bugs.

@@ -39,16 +39,24 @@ probe's scripts were not kept in the repository.
 
 ## The own core of cnt_tspc
 
+layout/ is a package (layout.template, layout.kit, layout.frame, layout.draw,
+layout.route, layout.lef); its code raises LayoutError, and each command's
+main turns that into exit 1 with the message.
+
 cells/cnt_tspc/cnt_tspc.py lists the PMOS and NMOS rows (regions and gates,
 left to right), the gate contacts in the band between the rows, two GatPoly
 bridges (CI, QN) and the pins. layout/draw.py packs the gate columns at the
 kit's minimum spacings (Act.b, Cnt.f, Gat.d necks beside the narrow keepers)
-and puts every Cont column on the router's 0.02 um grid. layout/route.py
+and puts every Cont column on the router's 0.02 um grid; right after that
+placement, before any routing, the frame checks that the core fits its
+sites and otherwise stops with the width needed (tests/test_generators.py).
+build() then draws in named steps (gate lines, bridges, contacts, pins,
+routing) and returns the checked drawing, which main() writes. layout/route.py
 joins the signal nets on Metal1 and Metal2 by A* on that grid, keeping each
 layer's minimum space to other nets and every other net's Metal2 out of the
 template's tracks; a net that cannot be joined rips up the nets near the
 terminal it missed and goes before them (at most 60 routings; the generator
-stops naming the net if none is found). It then fills the gaps and thin
+stops naming the net and the tries if none is found). It then fills the gaps and thin
 joints that one net's own pieces leave. Two builds are byte-identical
 (tests/test_build.py); signoff's drc, lvs and abutment checks judge the
 result.

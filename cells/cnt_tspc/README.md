@@ -9,7 +9,8 @@ TSPC stage leaves floating.
 - Pins, in the .subckt order: CI (input, Metal2 on the template's CI_IN
   track), Q (output, Metal2 on the free track at x = 8.40 um), QN (output,
   Metal2 on the CI_OUT track), VDD, VSS (Metal1 rails).
-- Width: 20 sites (9.60 um); the core ends at x = 9.03 um.
+- Width: 20 sites (9.60 um); the core ends at x = 9.025 um (its
+  devices' right edge; tests/test_generators.py).
 - Transistors: 18 (sg13_lv_nmos and sg13_lv_pmos, L = 0.13 um but for the
   keepers).
 - No reset. The Verilog model (cnt_tspc.v) starts at Q = 0; a bench presets
