@@ -4,6 +4,7 @@ Library code raises RuleTableError with a message that names the file and the
 key or rule at fault; only rules/rule_table.py's main turns it into exit 1.
 """
 
+import json
 from pathlib import Path
 
 
@@ -19,3 +20,14 @@ def read_text(path, what):
         raise RuleTableError(f"{path}: {what} not found") from None
     except (OSError, UnicodeDecodeError) as err:
         raise RuleTableError(f"{path}: cannot read {what}: {err}") from None
+
+
+def read_json(path, what):
+    """The JSON value of the file PATH; RuleTableError naming PATH, WHAT it is
+    and where the text stops being JSON."""
+    text = read_text(path, what)
+    try:
+        return json.loads(text)
+    except json.JSONDecodeError as err:
+        raise RuleTableError(
+            f"{path}: garbled JSON (line {err.lineno}, column {err.colno}: {err.msg})") from None

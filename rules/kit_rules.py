@@ -12,7 +12,6 @@ can draw (a width, space or area <= 0, an enclosure or extension < 0), is a
 RuleTableError naming the file and the key. Lengths are um, areas um^2.
 """
 
-import json
 import os
 import re
 import xml.etree.ElementTree as ET
@@ -20,7 +19,7 @@ from pathlib import Path
 
 from rules.deck_parse import LayerResolver, assignments, parse_maximal, parse_modular, strip_comment_lines
 from rules.digest import file_sha256
-from rules.errors import RuleTableError, read_text
+from rules.errors import RuleTableError, read_json, read_text
 
 GENERATOR = "rules/rule_table.py"
 
@@ -126,13 +125,7 @@ NOT_NEGATIVE_KINDS = {"enclosure", "extension"}
 
 def load_deck_json(path):
     """The kit's rule values: {"M1_b": 0.18, ...} from key "drc_rules"."""
-    text = read_text(path, "deck JSON")
-    try:
-        data = json.loads(text)
-    except json.JSONDecodeError as err:
-        raise RuleTableError(
-            f"{path}: garbled JSON (line {err.lineno}, column {err.colno}: {err.msg})"
-        ) from None
+    data = read_json(path, "deck JSON")
     rules = data.get("drc_rules") if isinstance(data, dict) else None
     if not isinstance(rules, dict):
         raise RuleTableError(f'{path}: no "drc_rules" object')

@@ -12,11 +12,10 @@ tagged with another key. Each problem is one string naming the file, line and
 rule or key.
 """
 
-import json
 import re
 
 from layout.template import TEMPLATE, is_number
-from rules.errors import RuleTableError, read_text
+from rules.errors import RuleTableError, read_json, read_text
 from rules.lclayout_tech import ARCHITECTURE, TEMPLATE_TAG, nm, read_template, template_label, template_value
 
 CHECK_LINE = re.compile(r"^(?P<code>[^#]*)#\s*(?P<tag>.*?)\s*$")
@@ -31,12 +30,7 @@ UM_ONLY = re.compile(r"^um\(\s*(?P<num>[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)
 
 
 def load_rules_json(path):
-    text = read_text(path, "rule table")
-    try:
-        table = json.loads(text)
-    except json.JSONDecodeError as err:
-        raise RuleTableError(
-            f"{path}: garbled JSON (line {err.lineno}, column {err.colno}: {err.msg})") from None
+    table = read_json(path, "rule table")
     for field in ("grid_um", "layers", "rules"):
         if not isinstance(table, dict) or field not in table:
             raise RuleTableError(f"{path}: no {field!r} in the rule table")
