@@ -11,7 +11,8 @@
 PYTHON311 ?= python3.11
 VENV    := .venv
 PY      ?= $(VENV)/bin/python
-# The venv is made and filled from pyproject.toml when PY is its python.
+# The venv is made and filled from pyproject.toml when PY is its python
+# (with an empty HOME, pip keeps no cache).
 SETUP   := $(if $(filter $(VENV)/bin/python,$(PY)),$(VENV)/installed)
 CELLS   := tap_slice fill_slice cnt_tspc
 LAYOUT  := $(wildcard layout/*.py) tech/slice_template.toml
@@ -40,7 +41,7 @@ $(VENV)/installed: pyproject.toml
 	@echo "== setting up $(VENV): $(PYTHON311) -m venv, then pip install -e '.[test]' (pyproject.toml)"
 	@command -v $(PYTHON311) >/dev/null || { echo "error: $(PYTHON311) is not on PATH (README.md, 'What it needs')"; exit 1; }
 	$(PYTHON311) -m venv $(VENV)
-	$(VENV)/bin/pip install --disable-pip-version-check --progress-bar off -e '.[test]'
+	$(VENV)/bin/pip install --disable-pip-version-check --progress-bar off $(if $(HOME),,--no-cache-dir) -e '.[test]'
 	touch $@
 
 build: build/tech/sg13g2_lclayout.py $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef)
