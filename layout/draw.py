@@ -21,6 +21,11 @@ DBU = 0.001  # um per database unit
 ROUTE_GRID = 0.02
 
 
+def nm(um):
+    """A length in um as whole database units (1 nm)."""
+    return int(round(um / DBU))
+
+
 class Canvas:
     """One cell of a layout, drawn in um on the kit's layers."""
 

@@ -8,17 +8,13 @@ fits the width. Every number comes from the template or from build/rules.json.
 import klayout.db as db
 
 from . import template
-from .draw import DBU, Canvas
+from .draw import DBU, Canvas, nm
 from .errors import LayoutError
 from .kit import Kit
 from .template import TRACK_LAYERS, setback, sites, track_layer, width
 
 # Min space of each track layer: the band around a track kept free (kit rule names).
 TRACK_SPACE = {"Metal2": "M2.b", "Metal3": "M3.b", "TopMetal1": "TM1.b"}
-
-
-def nm(v):
-    return int(round(v / DBU))
 
 
 class Frame:

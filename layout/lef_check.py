@@ -18,7 +18,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .draw import DBU
+from .draw import DBU, nm
 from .errors import LayoutError
 from .template import load as load_template
 from .template import setback, sites, width
@@ -55,10 +55,6 @@ class Macro:
     line: int
     size: tuple = None  # (width nm, height nm, line)
     pins: list = field(default_factory=list)
-
-
-def nm(um):
-    return round(um / DBU)
 
 
 def um(n):

@@ -16,7 +16,7 @@ import heapq
 import klayout.db as db
 import numpy as np
 
-from .draw import DBU, ROUTE_GRID
+from .draw import DBU, ROUTE_GRID, nm
 from .errors import LayoutError
 
 GRID = ROUTE_GRID   # um between centreline points
@@ -33,10 +33,6 @@ class RouteError(LayoutError):
         super().__init__(message)
         self.net = net
         self.target = target
-
-
-def nm(v):
-    return int(round(v / DBU))
 
 
 class Router:

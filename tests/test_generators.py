@@ -50,12 +50,7 @@ def test_core_too_wide_stops_after_placement(monkeypatch, extra_um, fails):
 def test_routing_failure_names_the_net_and_the_tries():
     module = cnt_tspc()
     cell = module.TspcLayout()
-    cell.place_rows()
-    cell.start_router()
-    cell.draw_gate_lines()
-    cell.draw_bridges()
-    cell.draw_contacts()
-    cell.draw_pins()
+    cell.draw_unrouted()
     with pytest.raises(RouteError) as err:
         cell.router.route_all(cell.terminals, module.ROUTE_ORDER, limit=1, lanes=module.LANES)
     message = str(err.value)

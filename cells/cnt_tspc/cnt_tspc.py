@@ -237,6 +237,15 @@ class TspcLayout:
         self.frame.pin("Q", "Metal2", q_box)
         self.terminal("Q", "Metal2", q_box)
 
+    def draw_unrouted(self):
+        """Steps 1 to 5: everything but the routing."""
+        self.place_rows()
+        self.start_router()
+        self.draw_gate_lines()
+        self.draw_bridges()
+        self.draw_contacts()
+        self.draw_pins()
+
     # -- step 6: routing -------------------------------------------------------
     def route(self, order):
         self.router.route_all(self.terminals, order, lanes=LANES)
@@ -246,12 +255,7 @@ class TspcLayout:
 def build(order=ROUTE_ORDER):
     """The drawn and checked cnt_tspc (a Frame); the caller writes it."""
     cell = TspcLayout()
-    cell.place_rows()
-    cell.start_router()
-    cell.draw_gate_lines()
-    cell.draw_bridges()
-    cell.draw_contacts()
-    cell.draw_pins()
+    cell.draw_unrouted()
     cell.route(order)
     return cell.frame.check(core=cell.core)
 
