@@ -15,7 +15,7 @@ PY      ?= $(VENV)/bin/python
 # The venv is made and filled from pyproject.toml when PY is its python
 # (with an empty HOME, pip keeps no cache).
 SETUP   := $(if $(filter $(VENV)/bin/python,$(PY)),$(VENV)/installed)
-CELLS   := tap_slice fill_slice cnt_tspc
+CELLS   := tap_slice fill_slice cnt_tspc cnt_sh col_tbuf
 LAYOUT  := $(wildcard layout/*.py) tech/slice_template.toml
 RULES   := $(wildcard rules/*.py) layout/template.py layout/kit.py layout/errors.py tech/slice_template.toml
 # What the Liberty is made from (char/README.md); specify, datasheet and the
@@ -96,8 +96,15 @@ $(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
 $(LIBS) &: $(CHAR) $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) | $(SETUP)
 	$(PY) -m char.characterise --jobs $(CHAR_JOBS)
 
+# cnt_sh's mode-change timing diagram, from schematic runs of a 4-bit column
+# (benches/mode_sh4.sp); the datasheet takes it in.
+build/docs/mode_diagram.md: benches/mode_diagram.py benches/mode_sh4.sp cells/cnt_sh/cnt_sh.spice \
+    char/spice.py char/corners.py signoff/slices.limits.toml | $(SETUP)
+	$(PY) benches/mode_diagram.py $@
+
 # The datasheet's tables, from our Liberty and the kit's.
-build/docs/datasheet.md: $(LIBS) char/datasheet.py char/liberty_read.py char/grid_check.py | $(SETUP)
+build/docs/datasheet.md: $(LIBS) build/docs/mode_diagram.md char/datasheet.py char/liberty_read.py \
+    char/grid_check.py | $(SETUP)
 	$(PY) -m char.datasheet $@
 
 # The tables between their grid points, against fresh runs.

@@ -36,9 +36,11 @@ class RouteError(LayoutError):
 
 
 class Router:
-    def __init__(self, cv, width, height, tracks=None):
+    def __init__(self, cv, width, height, tracks=None, x_min=0.0):
         """cv: the Canvas; tracks: {x_um: net or None}, the template's Metal2
-        tracks, each kept free of every net but the one whose pin is on it."""
+        tracks, each kept free of every net but the one whose pin is on it;
+        x_min: the routing area's left side (um, on the grid), for a core
+        that sits at the right end of a wider slice."""
         k = cv.kit
         self.cv, self.kit = cv, k
         self.w1, self.s1 = k.rule("M1.a"), k.rule("M1.b")
@@ -55,6 +57,7 @@ class Router:
         self.nx = int(round(width / GRID)) + 1
         self.ny = int(round(height / GRID)) + 1
         self.width, self.height = width, height
+        self.x_min = x_min
         self.shapes = {"Metal1": {}, "Metal2": {}}   # layer -> net -> Region (terminals, rails)
         self.vias = {}                               # net -> Region of Via1 cuts (fixed)
         self.routed = {}                             # net -> [(layer, box_um) | ("Via1", (x, y))]
@@ -137,14 +140,15 @@ class Router:
         vf |= self._raster(self._all_vias().sized(nm(self.vs + self.v / 2) - eps))
         # keep the pads and wires inside the cell, half a space from its sides
         edge = {"Metal1": self.s1 / 2 + self.w1 / 2, "Metal2": self.s2 / 2 + self.w2 / 2}
+        left = int(round(self.x_min / GRID))
         for layer in forbid:
             e = int(np.ceil(edge[layer] / GRID - 1e-9))
-            forbid[layer][:e, :] = True
+            forbid[layer][:left + e, :] = True
             forbid[layer][self.nx - e:, :] = True
             forbid[layer][:, :e] = True
             forbid[layer][:, self.ny - e:] = True
         e = int(np.ceil((max(self.s1, self.s2) / 2 + hp) / GRID - 1e-9))
-        vf[:e, :] = vf[self.nx - e:, :] = True
+        vf[:left + e, :] = vf[self.nx - e:, :] = True
         vf[:, :e] = vf[:, self.ny - e:] = True
         # the template's Metal2 tracks: nets other than the pin's keep out
         for x, owner in sorted(self.tracks.items()):
@@ -349,6 +353,9 @@ class Router:
                     self.cv.box(layer, *p)
                     self.add(layer, net, p)
         self.routed = {}
+        # Landings reserve room only while nets are routed; with routed now
+        # empty they would all count as other nets' Metal2 and refuse fills.
+        self.active = set()
         rules = {"Metal1": (self.w1, self.s1, self.kit.rule("M1.d")),
                  "Metal2": (self.w2, self.s2, self.kit.rule("M2.d"))}
         for layer, (w, s, amin) in rules.items():

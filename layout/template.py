@@ -202,7 +202,7 @@ def kit_problems(tpl, kit):
         if abs(size["height"] - site_h) > EPS:
             problems.append(f"size.height: {size['height']} um is not the kit's "
                             f"{size['site']} height {site_h} um")
-    cell_w = size["sites"] * size["site_width"]  # [[widen]] rows only widen
+    cell_w = pitch_sites(tpl) * size["site_width"]  # the column pitch
 
     for layer in TRACK_LAYERS:
         g, tracks = tpl["grid"][layer], tpl["tracks"][layer]
@@ -223,7 +223,7 @@ def kit_problems(tpl, kit):
                                 f"({g['offset']} + k * {g['pitch']})")
             if x - half < -EPS or x + half > cell_w + EPS:
                 problems.append(f"tracks.{layer}.{name}: x {x} +- {half} leaves the "
-                                f"cell 0 .. {round(cell_w, 6)} (size.sites * size.site_width)")
+                                f"cell 0 .. {round(cell_w, 6)} (the pitch's sites * size.site_width)")
         ordered = sorted(tracks.items(), key=lambda item: item[1])
         for (n1, x1), (n2, x2) in zip(ordered, ordered[1:]):
             if x2 - x1 < g["pitch"] - EPS:
@@ -286,13 +286,16 @@ def off_grid(tpl, grid, key=""):
 
 # -- what the generators ask of a checked template -------------------------------
 
+def pitch_sites(tpl):
+    """Sites of the column pitch: size.sites, or the widest [[widen]] row.
+    All slices of one column share it (architecture, section 2: one pitch
+    for the first release), so a row that widens one cell widens every slice."""
+    return max([tpl["size"]["sites"]] + [row["sites"] for row in tpl["widen"]])
+
+
 def sites(tpl, cell):
-    """Sites of CELL: the template's, or the last [[widen]] row naming it."""
-    n = tpl["size"]["sites"]
-    for row in tpl["widen"]:
-        if row["cell"] == cell:
-            n = row["sites"]
-    return n
+    """Sites of CELL: the column pitch, whichever cell's row set it."""
+    return pitch_sites(tpl)
 
 
 def width(tpl, cell):

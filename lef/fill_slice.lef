@@ -6,7 +6,7 @@ MACRO fill_slice
   CLASS CORE SPACER ;
   ORIGIN 0 0 ;
   FOREIGN fill_slice 0 0 ;
-  SIZE 9.600 BY 3.780 ;
+  SIZE 13.920 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN VDD
@@ -15,7 +15,7 @@ MACRO fill_slice
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 9.600 4.000 ;
+        RECT 0.000 3.560 13.920 4.000 ;
     END
   END VDD
   PIN VSS
@@ -24,7 +24,7 @@ MACRO fill_slice
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 9.600 0.220 ;
+        RECT 0.000 -0.220 13.920 0.220 ;
     END
   END VSS
 END fill_slice

@@ -6,7 +6,7 @@ MACRO tap_slice
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;
   FOREIGN tap_slice 0 0 ;
-  SIZE 9.600 BY 3.780 ;
+  SIZE 13.920 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN VDD
@@ -15,7 +15,7 @@ MACRO tap_slice
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 9.600 4.000 ;
+        RECT 0.000 3.560 13.920 4.000 ;
     END
   END VDD
   PIN VSS
@@ -24,7 +24,7 @@ MACRO tap_slice
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 9.600 0.220 ;
+        RECT 0.000 -0.220 13.920 0.220 ;
     END
   END VSS
   OBS
@@ -47,6 +47,14 @@ MACRO tap_slice
       RECT 7.360 1.990 7.520 3.560 ;
       RECT 8.320 0.220 8.480 1.420 ;
       RECT 8.320 1.990 8.480 3.560 ;
+      RECT 9.280 0.220 9.440 1.420 ;
+      RECT 9.280 1.990 9.440 3.560 ;
+      RECT 10.240 0.220 10.400 1.420 ;
+      RECT 10.240 1.990 10.400 3.560 ;
+      RECT 11.200 0.220 11.360 1.420 ;
+      RECT 11.200 1.990 11.360 3.560 ;
+      RECT 12.160 0.220 12.320 1.420 ;
+      RECT 12.160 1.990 12.320 3.560 ;
   END
 END tap_slice
 

@@ -92,6 +92,7 @@ USED_RULES = {
     "V2.a": "beol/5_20_vian.drc",
     "V2.b": "beol/5_20_vian.drc",
     "V2.c": "beol/5_20_vian.drc",
+    "V2.c1": "sg13g2_maximal.drc",
     # 5.21 TopVia1, 5.22 TopMetal1
     "TV1.a": "beol/5_21_topvia1.drc",
     "TV1.b": "beol/5_21_topvia1.drc",

@@ -41,7 +41,8 @@ def test_core_inside_width_passes():
 def test_core_one_grid_step_too_wide_stops_with_the_width():
     f = frame()
     err = stops(f.check_fits, 0.105, f.w - 0.105 + 0.005)
-    assert "needs 9.605 um, 21 sites" in err and "widen" in err
+    sites = round(f.w / 0.48)
+    assert f"needs {f.w + 0.005:.3f} um, {sites + 1} sites" in err and "widen" in err
 
 
 def test_core_too_near_the_left_side_stops():

@@ -16,6 +16,8 @@ from pathlib import Path
 
 import pytest
 
+from layout import template
+
 from layout.errors import LayoutError
 from layout.route import RouteError
 
@@ -29,21 +31,25 @@ def cnt_tspc():
     return module
 
 
-@pytest.mark.parametrize("extra_um,fails", [(0.0, False), (0.6, True)])
-def test_core_too_wide_stops_after_placement(monkeypatch, extra_um, fails):
-    """The core ends at 9.025 um (cells/cnt_tspc/README.md) and needs 9.13 um
-    with half of Act.b (0.105); 0.6 um more before k7 makes it 9.73 um, past
-    the 9.60 um of 20 sites."""
+@pytest.mark.parametrize("fails", [False, True])
+def test_core_too_wide_stops_after_placement(monkeypatch, fails):
+    """The core ends 0.575 um left of the pitch's right side (9.025 um in the
+    20-site slice it was drawn in, cells/cnt_tspc/README.md), and needs 0.105
+    um more (half of Act.b); 0.6 um more before k7 takes it past the pitch."""
     module = cnt_tspc()
+    pitch = template.width(template.load(), "cnt_tspc")
+    extra_um = 0.6 if fails else 0.0
+    need = round(pitch - 0.575 + 0.105 + extra_um, 6)
     monkeypatch.setitem(module.EXTRA, "k7", module.EXTRA["k7"] + extra_um)
     cell = module.TspcLayout()
     if not fails:
         cell.place_rows()
-        assert cell.core[1] == pytest.approx(9.025)
+        assert cell.core[1] == pytest.approx(pitch - 0.575)
         return
     with pytest.raises(LayoutError) as err:
         cell.place_rows()
-    assert "cnt_tspc needs 9.730 um, 21 sites" in str(err.value) and "widen" in str(err.value)
+    sites = -(-round(need * 1000) // 480)
+    assert f"cnt_tspc needs {need:.3f} um, {sites} sites" in str(err.value) and "widen" in str(err.value)
     assert not hasattr(cell, "router"), "the router was started before the width check"
 
 

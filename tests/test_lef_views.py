@@ -14,7 +14,7 @@ from pathlib import Path
 import pytest
 
 from layout.lef_check import setback_problems, size_problems
-from layout.template import TEMPLATE
+from layout.template import TEMPLATE, pitch_sites
 from layout.template import load as load_template
 
 REPO = Path(__file__).resolve().parents[1]
@@ -100,7 +100,7 @@ def test_metal1_signal_pin_has_no_setback(tmp_path):
 
 @pytest.mark.parametrize("what", ["width", "height"])
 def test_size_off_template(tmp_path, what):
-    w, h = TPL["size"]["sites"] * TPL["size"]["site_width"], H
+    w, h = pitch_sites(TPL) * TPL["size"]["site_width"], H
     wider = (w + 0.005, h) if what == "width" else (w, h + 0.005)
     lef = tmp_path / "fill_slice.lef"
     lef.write_text(BASE.read_text().replace(f"SIZE {w:.3f} BY {h:.3f} ;",
@@ -110,20 +110,22 @@ def test_size_off_template(tmp_path, what):
 
 
 def test_widen_row(tmp_path):
-    """cnt_tspc widened to 21, then 22 sites: the last row decides."""
-    text = TEMPLATE.read_text().replace("\nwiden = []\n", "\n", 1)
-    for n in (21, 22):
+    """Two rows past the pitch, one and two sites wider: the widest decides, for
+    every slice (architecture, section 2)."""
+    text = TEMPLATE.read_text()
+    n0 = TPL["widen"][-1]["sites"] if TPL["widen"] else TPL["size"]["sites"]
+    for n in (n0 + 2, n0 + 1):
         text += f'\n[[widen]]\ncell = "cnt_tspc"\nsites = {n}\nreason = "test_lef_views"\n'
     (tmp_path / "tpl.toml").write_text(text)
     tpl = load_template(tmp_path / "tpl.toml")
     committed = REPO / "lef" / "cnt_tspc.lef"
-    assert any("SIZE width" in p and "22 sites" in p for p in size_problems(committed, tpl))
-    w = 22 * tpl["size"]["site_width"]
-    lef = tmp_path / "cnt_tspc.lef"
-    lef.write_text(committed.read_text().replace(f"SIZE {TPL['size']['sites'] * TPL['size']['site_width']:.3f} ",
-                                                 f"SIZE {w:.3f} "))
-    assert size_problems(lef, tpl) == []
-    assert size_problems(BASE, tpl) == []  # fill_slice keeps [size].sites
+    assert any("SIZE width" in p and f"{n0 + 2} sites" in p for p in size_problems(committed, tpl))
+    w = (n0 + 2) * tpl["size"]["site_width"]
+    for cell in ("cnt_tspc", "fill_slice"):
+        lef = tmp_path / f"{cell}.lef"
+        text = (REPO / "lef" / f"{cell}.lef").read_text()
+        lef.write_text(text.replace(f"SIZE {n0 * TPL['size']['site_width']:.3f} ", f"SIZE {w:.3f} "))
+        assert size_problems(lef, tpl) == []
 
 
 @pytest.mark.parametrize("case,word", [("garbled_size.lef", "SIZE"), ("garbled_rect.lef", "RECT 1.100")])

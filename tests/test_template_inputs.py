@@ -37,9 +37,15 @@ def variant(tmp_path, old, new, count=1):
     return path
 
 
+# The committed template's own [[widen]] rows; a row a test adds comes after them.
+ROWS = len(template.parse(template.TEMPLATE)["widen"])
+PITCH = template.pitch_sites(template.parse(template.TEMPLATE))
+
+
 def with_widen(tmp_path, row):
-    """The committed template with one [[widen]] row (TOML body ROW)."""
-    text = TEXT.replace("\nwiden = []\n", "\n", 1) + f"\n[[widen]]\n{row}\n"
+    """The committed template with one more [[widen]] row (TOML body ROW),
+    widen[ROWS]."""
+    text = TEXT + f"\n[[widen]]\n{row}\n"
     path = tmp_path / "slice_template.toml"
     path.write_text(text)
     return path
@@ -90,26 +96,37 @@ def test_site_width_off_the_kit_site(tmp_path, kit):
 def test_widen_row_with_site_for_sites(tmp_path, kit):
     """A row with `site =` for `sites =`: refused, not a KeyError in a generator."""
     path = with_widen(tmp_path, 'cell = "cnt_tspc"\nsite = 22\nreason = "wider core"')
-    refused(path, kit, "widen[0].site: unknown key", "widen[0].sites: missing")
+    refused(path, kit, f"widen[{ROWS}].site: unknown key", f"widen[{ROWS}].sites: missing")
     tpl = template.parse(path)
-    with pytest.raises(LayoutError, match=r"widen\[0\]\.sites: missing"):
+    with pytest.raises(LayoutError, match=rf"widen\[{ROWS}\]\.sites: missing"):
         Frame("cnt_tspc", kit, tpl)
 
 
 @pytest.mark.parametrize("row,key", [
-    ('sites = 22\nreason = "wider core"', "widen[0].cell: missing"),
-    ('cell = "cnt_tspc"\nsites = 22', "widen[0].reason: missing"),
-    ('cell = "cnt_tspc"\nsites = "22"\nreason = "wider core"', "widen[0].sites: '22' is not a whole number"),
-    ('cell = "cnt_tspc"\nsites = 20\nreason = "wider core"', "widen[0].sites: 20 is not more than size.sites 20"),
+    ('sites = 22\nreason = "wider core"', "].cell: missing"),
+    ('cell = "cnt_tspc"\nsites = 22', "].reason: missing"),
+    ('cell = "cnt_tspc"\nsites = "22"\nreason = "wider core"', "].sites: '22' is not a whole number"),
+    ('cell = "cnt_tspc"\nsites = 20\nreason = "wider core"', "].sites: 20 is not more than size.sites 20"),
 ])
 def test_widen_row_keys(tmp_path, kit, row, key):
-    refused(with_widen(tmp_path, row), kit, key)
+    refused(with_widen(tmp_path, row), kit, f"widen[{ROWS}" + key)
 
 
 def test_widen_row_one_site_wider_passes(tmp_path, kit):
-    tpl = template.load(with_widen(tmp_path, 'cell = "cnt_tspc"\nsites = 21\nreason = "wider core"'), kit)
-    assert template.width(tpl, "cnt_tspc") == pytest.approx(10.08)
-    assert template.width(tpl, "fill_slice") == pytest.approx(9.60)
+    """A row one site past the pitch widens every slice, not only its cell
+    (architecture, section 2: one pitch for the column)."""
+    row = f'cell = "cnt_tspc"\nsites = {PITCH + 1}\nreason = "wider core"'
+    tpl = template.load(with_widen(tmp_path, row), kit)
+    width = round((PITCH + 1) * 0.48, 6)
+    assert template.width(tpl, "cnt_tspc") == pytest.approx(width)
+    assert template.width(tpl, "fill_slice") == pytest.approx(width)
+
+
+def test_narrower_widen_row_keeps_the_pitch(tmp_path, kit):
+    """A second row narrower than the pitch does not narrow it: the widest decides."""
+    row = f'cell = "col_tbuf"\nsites = 21\nreason = "test"'
+    tpl = template.load(with_widen(tmp_path, row), kit)
+    assert template.pitch_sites(tpl) == PITCH
 
 
 def test_lef_writer_refuses_sites_as_a_string(tmp_path, kit):

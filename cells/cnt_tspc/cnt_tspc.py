@@ -59,6 +59,12 @@ EXTRA = {"k2": 0.30, "k3": 0.20, "k4": 0.25, "k7": 0.20}
 # Pins on the template's chain tracks: net -> (track, y1, y2) um.
 PINS = {"CI": ("CI_IN", 0.80, 2.90), "QN": ("CI_OUT", 0.80, 2.90)}
 Q_PIN_X = 8.40                             # Metal2, a free track of the template
+# The core was drawn for a 20-site slice, whose CI_IN track is at x = 9.36 um.
+# At a wider column pitch it moves right with CI_IN, so that it keeps its
+# place beside its chain tracks and every wire its length (architecture,
+# section 2: the pitch widens, the core stays as drawn).
+DRAWN_CI_IN_X = 9.36
+LEFT_TRACKS = ("D_IN", "D_OUT", "SCK")   # the Metal2 tracks at the left end
 ROUTE_ORDER = ["X", "B2", "C3", "Y", "Z", "QN", "Q", "CI"]
 # Metal2 lanes (y um) where each net's horizontal Metal2 runs cost least.
 LANES = {"B2": 0.50, "C3": 0.50, "Z": 0.96, "QN": 1.32, "CI": 1.80, "X": 2.28, "Y": 2.72, "Q": 3.10}
@@ -83,6 +89,7 @@ class TspcLayout:
         self.metal1_endcap = kit.rule("M1.c1")       # Metal1 past Cont at its ends
         self.metal2_width = kit.rule("M2.a")
         self.half_activ_space = kit.rule("Act.b") / 2  # keeps the core abuttable
+        self.shift = round(self.frame.track_x("CI_IN") - DRAWN_CI_IN_X, 6)  # um, see DRAWN_CI_IN_X
         rails = self.frame.tpl["rails"]
         self.vss_rail_top = rails["vss_y"] + rails["height"] / 2
         self.vdd_rail_bottom = rails["vdd_y"] - rails["height"] / 2
@@ -94,7 +101,8 @@ class TspcLayout:
         Activ and Cont columns drawn; then the core's width is checked, before
         any routing (a core too wide stops here with the width it needs)."""
         bands = self.frame.tpl["bands"]
-        self.column_x = place_columns(self.frame.kit, [PMOS, NMOS], self.half_activ_space, EXTRA)
+        self.column_x = place_columns(self.frame.kit, [PMOS, NMOS],
+                                      round(self.half_activ_space + self.shift, 6), EXTRA)
         self.p_channels, self.p_conts, p_extent = draw_row(
             self.cv, PMOS, self.column_x, tuple(bands["pmos_activ_y"]), top_aligned=True,
             cont_span=self.supply_cont_span)
@@ -118,9 +126,12 @@ class TspcLayout:
         Metal2 track kept free but for the net whose pin is on it."""
         tpl, frame = self.frame.tpl, self.frame
         pin_owner = {track: net for net, (track, _, _) in PINS.items()}
-        self.router = Router(self.cv, frame.w, frame.h,
-                             tracks={x: pin_owner.get(track)
-                                     for track, x in tpl["tracks"]["Metal2"].items()})
+        tracks = {x: pin_owner.get(track) for track, x in tpl["tracks"]["Metal2"].items()}
+        # Moved right, the core still keeps Metal2 off the left tracks' places
+        # in the 20-site slice it was drawn in, so that it routes as drawn.
+        for track in LEFT_TRACKS:
+            tracks.setdefault(round(tpl["tracks"]["Metal2"][track] + self.shift, 6), None)
+        self.router = Router(self.cv, frame.w, frame.h, tracks=tracks, x_min=self.shift)
         rail_h = tpl["rails"]["height"]
         self.router.add("Metal1", "VSS", (0, self.vss_rail_top - rail_h, frame.w, self.vss_rail_top))
         self.router.add("Metal1", "VDD", (0, self.vdd_rail_bottom, frame.w, self.vdd_rail_bottom + rail_h))
@@ -231,8 +242,9 @@ class TspcLayout:
             self.terminal(net, "Metal2", self.frame.track_pin(net, track, y1, y2))
         q_terms = self.terminals["Q"]
         half = self.metal2_width / 2
-        q_box = (Q_PIN_X - half, min(b[1] for _, b in q_terms),
-                 Q_PIN_X + half, max(b[3] for _, b in q_terms))
+        q_x = round(Q_PIN_X + self.shift, 6)
+        q_box = (q_x - half, min(b[1] for _, b in q_terms),
+                 q_x + half, max(b[3] for _, b in q_terms))
         self.cv.box("Metal2", *q_box)
         self.frame.pin("Q", "Metal2", q_box)
         self.terminal("Q", "Metal2", q_box)

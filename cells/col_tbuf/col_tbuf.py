@@ -1,0 +1,298 @@
+"""col_tbuf: three-state column driver (architecture, sections 1 and 2). The
+schematic is cells/col_tbuf/col_tbuf.spice; this file draws the same 12
+transistors (sizes below must equal it: signoff's LVS compares them) in a
+PMOS and an NMOS row on the frame, with the cell's own placement and maze
+routing, as cells/cnt_tspc/cnt_tspc.py does (layout/README.md).
+
+    python cells/col_tbuf/col_tbuf.py build/gds/col_tbuf.gds
+
+Pins: A on the template's D_IN track (Metal2; in col16 it takes the last
+bit's Q off the D chain), OE and Z on their Metal3 tracks, each reached from
+the core's Metal2 through a Via2 (layout/upper.py). The width is the
+template's (its [[widen]] rows included); the core starts right of the
+template's left Metal2 tracks, so that its first gate contact can take a
+Via1, and keeps every other track free.
+
+build() goes step by step: rows (placement, then the width check), gate
+lines, bridge, contacts, pins, routing; it returns the checked drawing and
+main() writes it.
+"""
+import sys
+
+from layout.draw import ROUTE_GRID, draw_row, place_columns, snap_out
+from layout.errors import exit_on_error
+from layout.frame import Frame
+from layout.route import Router
+from layout.template import setback
+from layout.upper import metal3_pin
+
+# Rows, left to right: ("d", net, contacted) regions and ("g", column, device,
+# W um, L um) gates. Columns: a1 (A: NAND), oe1 (OE: NAND), oe2 (OE: the
+# inverter), a2 (A: NOR), oen (OEN: NOR), out (the output stage, a split
+# line: PO's gate PG above, NO's gate NG below).
+PMOS = [("d", "VDD", 1), ("g", "a1", "PN1", 0.50, 0.13), ("d", "PG", 1),
+        ("g", "oe1", "PN2", 0.50, 0.13), ("d", "VDD", 1), ("g", "oe2", "PI", 0.60, 0.13),
+        ("d", "OEN", 1), ("break",),
+        ("d", "NG", 1), ("g", "a2", "PR2", 1.12, 0.13), ("d", "P1", 0),
+        ("g", "oen", "PR1", 1.12, 0.13), ("d", "VDD", 1), ("g", "out", "PO", 1.12, 0.13),
+        ("d", "Z", 1)]
+NMOS = [("d", "VSS", 1), ("g", "a1", "NN1", 0.74, 0.13), ("d", "N1", 0),
+        ("g", "oe1", "NN2", 0.74, 0.13), ("d", "PG", 1), ("break",),
+        ("d", "OEN", 1), ("g", "oe2", "NI", 0.40, 0.13), ("d", "VSS", 1),
+        ("g", "a2", "NR1", 0.30, 0.13), ("d", "NG", 1), ("g", "oen", "NR2", 0.30, 0.13),
+        ("d", "VSS", 1), ("g", "out", "NO", 0.74, 0.13), ("d", "Z", 1)]
+
+# The column whose line is cut in two; its NMOS half is SPLIT + "n" below.
+SPLIT = "out"
+# Gate contacts in the band between the rows: column -> (net, Cont centre x
+# offset from the gate's centre um, Cont centre y um). The split line's two
+# 0.30 um pads sit 0.52 um apart (0.22 um of GatPoly space, Gat.b 0.18),
+# each Gat.d (0.07) from its own row's Activ, moved towards the supply side,
+# away from the Z Cont columns (M1.b 0.18).
+PADS = {"a1": ("A", 0.0, 1.80), "a2": ("A", 0.0, 1.20), "oen": ("OEN", -0.085, 1.70),
+        "out": ("PG", -0.115, 1.96), "outn": ("NG", -0.115, 1.44)}
+# GatPoly bridge: net, first line, last line, y um, Cont x offset from the
+# first line's right edge um. OE's two gates share one contact.
+BRIDGES = [("OE", "oe1", "oe2", 2.20, 0.60)]
+# Supply Cont columns stay near their rail, clear of the gate contacts (y um).
+VDD_CONT_FROM, VSS_CONT_TO = 2.60, 1.00
+
+# Extra space before some columns (um): none needed; place_rows() adds the
+# shift of the first column that its Via1 needs.
+EXTRA = {}
+
+# A on the D_IN chain track from y1 to y2 um (inside the chain setback,
+# 0.31 um); OE and Z on their Metal3 tracks over the whole height that the
+# Metal3 setback leaves, each with its Via2 at the y (um) given here: over
+# the PMOS row, where the Via2's Metal2 pad keeps M2.b from every gate
+# contact's Via1 landing (in the band between the rows the output column's
+# landings at x 5.14 to 5.34 would touch OE's pad at 4.94 to 5.14).
+A_PIN = ("D_IN", 0.80, 2.90)
+VIA2_Y = {"OE": 3.10, "Z": 2.76}
+ROUTE_ORDER = ["OEN", "PG", "NG", "A", "OE", "Z"]
+# Metal2 lanes (y um) where each net's horizontal Metal2 runs cost least.
+LANES = {"A": 1.80, "OE": 2.20, "PG": 2.60, "NG": 1.20, "OEN": 0.80, "Z": 3.00}
+
+
+def on_route_grid(v):
+    return round(round(v / ROUTE_GRID) * ROUTE_GRID, 6)
+
+
+class TbufLayout:
+    """col_tbuf being drawn: the frame, the router and each net's terminals."""
+
+    def __init__(self, tpl=None):
+        """TPL: a slice template dict (default: tech/slice_template.toml)."""
+        self.frame = Frame("col_tbuf", tpl=tpl)
+        self.frame.draw()
+        kit = self.frame.kit
+        self.cv = self.frame.cv
+        # Rule values used below (um), each bound once.
+        self.gate_extension = kit.rule("Gat.c")      # GatPoly past Activ
+        self.cont_size = kit.rule("Cnt.a")           # Cont side
+        self.poly_around_cont = kit.rule("Cnt.d")    # GatPoly enclosure of Cont
+        self.metal1_endcap = kit.rule("M1.c1")       # Metal1 past Cont at its ends
+        self.half_activ_space = kit.rule("Act.b") / 2  # keeps the core abuttable
+        rails = self.frame.tpl["rails"]
+        self.vss_rail_top = rails["vss_y"] + rails["height"] / 2
+        self.vdd_rail_bottom = rails["vdd_y"] - rails["height"] / 2
+        self.terminals = {}    # net -> [(layer, box um)]
+
+    # -- step 1: rows ----------------------------------------------------------
+    def first_via_x(self):
+        """Least x (um) of a Via1 centre right of the template's Metal2 tracks
+        in the left half: the track's half width, M2.b and Via1's Metal2 pad
+        (V1.a / 2 + M2.c) from the rightmost of them, on the router's grid."""
+        kit, tpl = self.frame.kit, self.frame.tpl
+        left = [x for x in tpl["tracks"]["Metal2"].values() if x < self.frame.w / 2]
+        reach = (tpl["grid"]["Metal2"]["width"] / 2 + kit.rule("M2.b")
+                 + kit.rule("V1.a") / 2 + kit.rule("M2.c"))
+        edge = max(left) + reach if left else 0.0
+        return round(-(-round(edge / ROUTE_GRID, 6) // 1) * ROUTE_GRID, 6)
+
+    def place_rows(self):
+        """Gate columns packed at the kit's spacings, the first one moved right
+        until its gate contact (A) can take a Via1 beside the left Metal2
+        tracks; both rows' Activ and Cont columns drawn; then the core's
+        width is checked, before any routing (a core too wide stops here with
+        the width it needs)."""
+        bands = self.frame.tpl["bands"]
+        kit = self.frame.kit
+        x = place_columns(kit, [PMOS, NMOS], self.half_activ_space, EXTRA)
+        _, dx, _ = PADS["a1"]
+        length = self.gate_lengths()["a1"]
+        shift = max(0.0, self.first_via_x() - (x["a1"] + length / 2 + dx))
+        extra = dict(EXTRA)
+        extra["a1"] = round(extra.get("a1", 0.0) + shift, 6)
+        self.column_x = place_columns(kit, [PMOS, NMOS], self.half_activ_space, extra)
+        self.p_channels, self.p_conts, p_extent = draw_row(
+            self.cv, PMOS, self.column_x, tuple(bands["pmos_activ_y"]), top_aligned=True,
+            cont_span=self.supply_cont_span)
+        self.n_channels, self.n_conts, n_extent = draw_row(
+            self.cv, NMOS, self.column_x, tuple(bands["nmos_activ_y"]), top_aligned=False,
+            cont_span=self.supply_cont_span)
+        self.core = (min(p_extent[0], n_extent[0]), max(p_extent[1], n_extent[1]))
+        self.frame.check_fits(*self.core)
+
+    @staticmethod
+    def supply_cont_span(net, y1, y2):
+        """A supply's Cont column only near its rail (VDD_CONT_FROM, VSS_CONT_TO)."""
+        if net == "VDD":
+            return max(y1, VDD_CONT_FROM), y2
+        if net == "VSS":
+            return y1, min(y2, VSS_CONT_TO)
+        return y1, y2
+
+    def start_router(self):
+        """The router over the slice, the rails as VSS and VDD shapes, every
+        Metal2 track kept free but D_IN, whose pin is A."""
+        tpl, frame = self.frame.tpl, self.frame
+        self.router = Router(self.cv, frame.w, frame.h,
+                             tracks={x: ("A" if track == A_PIN[0] else None)
+                                     for track, x in tpl["tracks"]["Metal2"].items()})
+        rail_h = tpl["rails"]["height"]
+        self.router.add("Metal1", "VSS", (0, self.vss_rail_top - rail_h, frame.w, self.vss_rail_top))
+        self.router.add("Metal1", "VDD", (0, self.vdd_rail_bottom, frame.w, self.vdd_rail_bottom + rail_h))
+
+    def terminal(self, net, layer, box):
+        self.terminals.setdefault(net, []).append((layer, box))
+        self.router.add(layer, net, box)
+
+    def gate_contact(self, net, cx, cy, line_x1, line_x2):
+        """A Cont on a GatPoly pad centred at (cx, cy), the pad joined to the
+        gate line from line_x1 to line_x2, and its Metal1, a terminal of NET."""
+        pad_half = self.cont_size / 2 + self.poly_around_cont
+        half = self.cont_size / 2
+        self.cv.box("GatPoly", min(line_x1, cx - pad_half), cy - pad_half,
+                    max(line_x2, cx + pad_half), cy + pad_half)
+        self.cv.box("Cont", cx - half, cy - half, cx + half, cy + half)
+        metal1 = snap_out((cx - half, cy - half - self.metal1_endcap,
+                           cx + half, cy + half + self.metal1_endcap))
+        self.cv.box("Metal1", *metal1)
+        self.terminal(net, "Metal1", metal1)
+        self.router.keep_landing(net, cx, cy)
+
+    # -- step 2: gate lines ------------------------------------------------------
+    def gate_lengths(self):
+        """{column: L um}; the split column's NMOS half as SPLIT + 'n'."""
+        return {item[1] + ("n" if (item[1] == SPLIT and row is NMOS) else ""): item[4]
+                for row in (PMOS, NMOS) for item in row if item[0] == "g"}
+
+    def draw_gate_lines(self):
+        """One GatPoly line per column from Gat.c below its lowest channel to
+        Gat.c above its highest, or on to its pad; the split column as two."""
+        channels = {}
+        for row, row_channels in ((NMOS, self.n_channels), (PMOS, self.p_channels)):
+            for item in row:
+                if item[0] == "g":
+                    channels.setdefault(item[1], []).append(row_channels[item[2]])
+        length = self.gate_lengths()
+        pad_half = self.cont_size / 2 + self.poly_around_cont
+        for col, col_channels in channels.items():
+            x1 = self.column_x[col]
+            if col == SPLIT:
+                self.draw_split_line(x1, length, pad_half)
+                continue
+            y1 = round(min(c[1] for c in col_channels) - self.gate_extension, 6)
+            y2 = round(max(c[3] for c in col_channels) + self.gate_extension, 6)
+            x2 = round(x1 + length[col], 6)
+            if col in PADS:
+                net, dx, cy = PADS[col]
+                y1 = min(y1, cy - pad_half)
+                y2 = max(y2, cy + pad_half)
+                self.cv.box("GatPoly", x1, y1, x2, y2)
+                self.gate_contact(net, on_route_grid(x1 + length[col] / 2 + dx), cy, x1, x2)
+            else:
+                self.cv.box("GatPoly", x1, y1, x2, y2)
+
+    def draw_split_line(self, x1, length, pad_half):
+        """NO (NG) from below its channel up to its pad; PO (PG) from its pad
+        up past its channel."""
+        n_channel, p_channel = self.n_channels["NO"], self.p_channels["PO"]
+        for key, channel, upward in ((SPLIT + "n", n_channel, False), (SPLIT, p_channel, True)):
+            net, dx, cy = PADS[key]
+            x2 = round(x1 + length[key], 6)
+            if upward:
+                self.cv.box("GatPoly", x1, cy - pad_half, x2, channel[3] + self.gate_extension)
+            else:
+                self.cv.box("GatPoly", x1, channel[1] - self.gate_extension, x2, cy + pad_half)
+            self.gate_contact(net, on_route_grid(x1 + dx + length[key] / 2), cy, x1, x2)
+
+    # -- step 3: bridge -----------------------------------------------------------
+    def draw_bridges(self):
+        """A GatPoly bar across two gate lines with one gate contact on it."""
+        length = self.gate_lengths()
+        pad_half = self.cont_size / 2 + self.poly_around_cont
+        for net, first, last, y, dx in BRIDGES:
+            x1 = round(self.column_x[first], 6)
+            x2 = round(self.column_x[last] + length[last], 6)
+            self.cv.box("GatPoly", x1, y - pad_half, x2, y + pad_half)
+            cx = on_route_grid(self.column_x[first] + length[first] + dx)
+            self.gate_contact(net, cx, y, cx, cx)
+
+    # -- step 4: contacts ------------------------------------------------------
+    def draw_contacts(self):
+        """Metal1 over each source and drain Cont column: a supply's runs into
+        its rail, a signal's becomes a terminal of the router."""
+        for conts in (self.p_conts, self.n_conts):
+            for net, xc, y1, y2 in conts:
+                half = self.cont_size / 2
+                metal1 = snap_out((xc - half, y1 - self.metal1_endcap,
+                                   xc + half, y2 + self.metal1_endcap))
+                if net == "VDD":
+                    metal1 = (metal1[0], metal1[1], metal1[2], self.vdd_rail_bottom + 0.01)
+                    self.cv.box("Metal1", *metal1)
+                    self.router.add("Metal1", "VDD", metal1)
+                elif net == "VSS":
+                    metal1 = (metal1[0], self.vss_rail_top - 0.01, metal1[2], metal1[3])
+                    self.cv.box("Metal1", *metal1)
+                    self.router.add("Metal1", "VSS", metal1)
+                else:
+                    self.cv.box("Metal1", *metal1)
+                    self.terminal(net, "Metal1", metal1)
+                    self.router.keep_landing(net, xc, on_route_grid((metal1[1] + metal1[3]) / 2))
+
+    # -- step 5: pins ----------------------------------------------------------
+    def draw_pins(self):
+        """A on its chain track; OE and Z on their Metal3 tracks, each from the
+        track's setback above VSS to its setback below VDD, with a Via2 whose
+        Metal2 pad is the router's terminal."""
+        track, y1, y2 = A_PIN
+        self.terminal("A", "Metal2", self.frame.track_pin("A", track, y1, y2))
+        h = self.frame.h
+        for net in ("OE", "Z"):
+            sb = setback(self.frame.tpl, net)
+            pad = metal3_pin(self.frame, net, net, sb, round(h - sb, 6), VIA2_Y[net])
+            self.terminal(net, "Metal2", pad)
+
+    def draw_unrouted(self):
+        """Steps 1 to 5: everything but the routing."""
+        self.place_rows()
+        self.start_router()
+        self.draw_gate_lines()
+        self.draw_bridges()
+        self.draw_contacts()
+        self.draw_pins()
+
+    # -- step 6: routing -------------------------------------------------------
+    def route(self, order):
+        self.router.route_all(self.terminals, order, lanes=LANES)
+        self.router.finish()
+
+
+def build(order=ROUTE_ORDER, tpl=None):
+    """The drawn and checked col_tbuf (a Frame); the caller writes it."""
+    cell = TbufLayout(tpl)
+    cell.draw_unrouted()
+    cell.route(order)
+    return cell.frame.check(core=cell.core)
+
+
+def main(out):
+    build().write(out)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: col_tbuf.py OUT.gds")
+    exit_on_error(main, sys.argv[1])
