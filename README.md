@@ -15,7 +15,7 @@ own DRC and LVS.
 On a fresh clone the first `make` makes a Python 3.11 venv in .venv and
 installs the project into it (`pip install -e '.[test]'`, every version pinned
 in pyproject.toml); pip prints each package as it comes, about a minute in
-all. Then the rule table, the three slices and their LEF views are built,
+all. Then the rule table, the five slices and their LEF views are built,
 `signoff extract` writes the netlists that char/ characterises with ngspice
 at tt and ss into Liberty, and the Verilog models and the datasheet follow
 (about a minute and a half on 8 cores); `signoff run signoff/slices.toml`
@@ -59,7 +59,7 @@ specification; its last line decides, and only `SIGNOFF PASS` is signed off.
 Today the run ends `SIGNOFF OPEN`: drc, lvs, pex, lef, abutment, original,
 logic, liberty, arcs, rebuilt, lock and faults pass for the cells drawn so
 far, and everything else (the routed block, the spec rows of cells not built
-yet, the area goal of cnt_sh) fails on an item that stands, with its reason,
+yet) fails on an item that stands, with its reason,
 in signoff/pending; CI prints that list. `SIGNOFF FAIL` means that an item failed that no open row
 covers: something that passed before broke, or a new item fails. Read the
 line `FAIL  CHECK` above it and build/signoff/slices/report.json.
@@ -68,9 +68,15 @@ line `FAIL  CHECK` above it and build/signoff/slices/report.json.
 
 | cell | what it is | sites | transistors |
 |---|---|---|---|
-| tap_slice | ntap1 and ptap1 across the width, rails, free tracks | 20 | 0 |
-| fill_slice | rails, wells, tap strips and free tracks, no device | 20 | 0 |
-| cnt_tspc | TSPC toggle bit of a ripple counter, with keepers | 20 | 18 |
+| tap_slice | ntap1 and ptap1 across the width, rails, free tracks | 29 | 0 |
+| fill_slice | rails, wells, tap strips and free tracks, no device | 29 | 0 |
+| cnt_tspc | TSPC toggle bit of a ripple counter, with keepers | 29 | 18 |
+| cnt_sh | counter bit with shift readout: toggles on CI while LOAD = 0, takes D on SCK while LOAD = 1 | 29 | 26 |
+| col_tbuf | three-state column driver: OE = 1 drives A onto the column bus Z | 29 | 12 |
+
+All slices share the column pitch, 29 sites (13.92 um by 3.78 um, 52.618
+um2, the area of the kit's sg13g2_dfrbp_1): cnt_sh needs it, and the
+template's [[widen]] row gives it to every slice (architecture, section 2).
 
 Each cell has a folder under cells/ with its schematic (NAME.spice, written
 apart from the layout), its function (NAME.v), its generator (NAME.py) and a

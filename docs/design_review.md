@@ -35,8 +35,12 @@ Carried by: the count rows slices:spec:count_col16_tt and
 slices:spec:count_col16_ss (`preset = [0, 32767]`), and
 slices:spec:mode_change_col16 (presets 0 and 32767, LOADN 100 ps before and
 after LOAD's complement), all in build order step 4; the schematic run of
-cnt_sh from 0x0000 comes with todo:cell:cnt_sh in step 3. Not simulated:
-cnt_sh is not drawn yet.
+cnt_sh from 0x0000 came with cnt_sh in step 3: the row mode_change_sh4
+(signoff/slices.toml, benches/mode_sh4.sp) runs a 4-bit column on the
+extracted cnt_sh at tt and ss, words 0x0, 0x7 and 0xA, LOADN -100, 0 and
++100 ps from LOAD's complement, CI0 low and high: every word read back
+unchanged in the signoff run of 2026-12-20 (36 runs). The column rows of
+step 4 are not simulated yet.
 
 ## 2. The series rppd and the secondary clamp belong to no cell (design review, E2)
 

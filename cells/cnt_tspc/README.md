@@ -7,10 +7,15 @@ the state holds: weak keepers hold every node that the plain 9-transistor
 TSPC stage leaves floating.
 
 - Pins, in the .subckt order: CI (input, Metal2 on the template's CI_IN
-  track), Q (output, Metal2 on the free track at x = 8.40 um), QN (output,
+  track), Q (output, Metal2 on the free track at x = 12.72 um), QN (output,
   Metal2 on the CI_OUT track), VDD, VSS (Metal1 rails).
-- Width: 20 sites (9.60 um); the core ends at x = 9.025 um (its
-  devices' right edge; tests/test_generators.py).
+- Width: the column pitch, 29 sites (13.92 um; the [[widen]] row that
+  cnt_sh set in tech/slice_template.toml). The core was drawn in a 20-site
+  slice, where it ended at x = 9.025 um; at the wider pitch it moves right
+  with the CI_IN track (by 4.32 um) and keeps the Metal2 keep-outs of the
+  left tracks' old places, so that it routes as drawn: its devices end at
+  x = 13.345 um (tests/test_generators.py), and every wire is the 20-site
+  wire moved (compared shape by shape while this was changed).
 - Transistors: 18 (sg13_lv_nmos and sg13_lv_pmos, L = 0.13 um but for the
   keepers).
 - No reset. The Verilog model (cnt_tspc.v) starts at Q = 0; a bench presets

@@ -5,7 +5,7 @@ under the rails, and the template's tracks left free. It fills a gap in a
 column or a row.
 
 - Pins: VDD, VSS (Metal1 rails).
-- Width: 20 sites (9.60 um).
+- Width: the column pitch, 29 sites (13.92 um; tech/slice_template.toml).
 - Transistors: 0. LEF class CORE SPACER.
 - Liberty (lib/, by char/): its area and the supply pins VDD and VSS as
   pg_pins, dont_use, leakage 0 (its extracted netlist holds no device).

@@ -7,7 +7,8 @@ plus the frame's ntap1 and ptap1 strips under the rails. pSD stays on the two
 sides of the PMOS band so that the template's edges abut any neighbour.
 
 - Pins: VDD, VSS (Metal1 rails). No signal pin; every template track is free.
-- Width: 20 sites (9.60 um), as tech/slice_template.toml.
+- Width: the column pitch, 29 sites (13.92 um), as tech/slice_template.toml
+  (its [[widen]] row).
 - Transistors: 0. LEF class CORE WELLTAP.
 - Verilog: cells/tap_slice/tap_slice.v (no function).
 - Liberty (lib/, by char/): its area and the supply pins VDD and VSS as
