@@ -21,12 +21,18 @@ RULES   := $(wildcard rules/*.py) layout/template.py layout/kit.py layout/errors
 # What the Liberty is made from (char/README.md); specify, datasheet and the
 # grid check read it and have their own rules.
 CHAR    := $(addprefix char/,characterise.py corners.py deck.py spice.py toggle.py pulse.py \
-             leakage.py liberty.py errors.py cells.toml) signoff/slices.limits.toml
+             leakage.py liberty.py errors.py sequence.py shift.py setup_hold.py tbuf.py cells.toml) \
+           signoff/slices.limits.toml
 # Liberty of each corner of the specification (signoff/slices.limits.toml)
 LIBS    := build/lib/slices_tt_1p20V_25C.lib build/lib/slices_ss_1p08V_125C.lib
 TYPICAL := build/lib/slices_tt_1p20V_25C.lib
 # ngspice runs at a time in characterisation, one thread each
 CHAR_JOBS ?= $(shell nproc)
+# A file whose [grid] replaces char/cells.toml's, for a throwaway clone only
+# (tests/test_build.py's fresh-clone build uses a 2 by 2 grid); empty: the
+# library's own grid. make does not rebuild the Liberty when it is unset again.
+CHAR_GRID ?=
+CHAR_GRID_ARG := $(if $(CHAR_GRID),--grid $(CHAR_GRID))
 export PDK_ROOT ?= /opt/pdk
 # The checkout's own packages (layout/, rules/, char/) come first, also in a copy.
 export PYTHONPATH := $(CURDIR)
@@ -93,8 +99,8 @@ endef
 $(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
 
 # Characterisation (char/): every corner in one pool of ngspice runs.
-$(LIBS) &: $(CHAR) $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) | $(SETUP)
-	$(PY) -m char.characterise --jobs $(CHAR_JOBS)
+$(LIBS) &: $(CHAR) $(CHAR_GRID) $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) | $(SETUP)
+	$(PY) -m char.characterise --jobs $(CHAR_JOBS) $(CHAR_GRID_ARG)
 
 # cnt_sh's mode-change timing diagram, from schematic runs of a 4-bit column
 # (benches/mode_sh4.sp); the datasheet takes it in.
@@ -109,7 +115,7 @@ build/docs/datasheet.md: $(LIBS) build/docs/mode_diagram.md char/datasheet.py ch
 
 # The tables between their grid points, against fresh runs.
 build/char/grid_check.stamp: $(LIBS) char/grid_check.py char/liberty_read.py | $(SETUP)
-	$(PY) -m char.grid_check --jobs $(CHAR_JOBS)
+	$(PY) -m char.grid_check --jobs $(CHAR_JOBS) $(CHAR_GRID_ARG)
 	touch $@
 
 views: build

@@ -2,12 +2,16 @@
 build/lib/slices_CORNER.lib (architecture, section 6).
 
     python -m char.characterise [--corner tt ...] [--jobs N]
+        [--settings char/cells.toml] [--cell NAME ...] [--netlists build/extracted]
+        [--lef build/lef] [--out build/lib] [--work build/char]
 
 Each measurement is a fresh ngspice run on build/extracted/CELL.spice (the
 netlist that `signoff extract` writes), in a run folder of its own under
 build/char/CORNER/CELL/, one ngspice thread each, JOBS runs at a time. Also
 writes build/char/CORNER.json, every figure as measured (the least pulse
-widths before the margin too), for reading; nothing else reads it.
+widths and constraints before the margin too), for reading; nothing else
+reads it. --netlists, --lef, --settings and --cell serve trial runs outside
+the build (a schematic netlist, a reduced grid); `make` uses the defaults.
 """
 
 import argparse
@@ -17,35 +21,66 @@ import re
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from char import leakage, pulse, toggle
+from char import leakage, pulse, setup_hold, shift, tbuf, toggle
 from char.corners import read_corners
 from char.deck import Bench
 from char.errors import CharError, exit_on_error, read_toml
 from char.liberty import write_library
 
 SETTINGS = Path("char/cells.toml")
-KINDS = ("toggle", "physical")
+KINDS = ("toggle", "shift", "tbuf", "physical")
+# the keys each kind needs (char/README.md)
+KEYS = {"toggle": ("clock", "state_net", "outputs"),
+        "shift": ("clock", "shift_clock", "data", "mode", "mode_n", "state_net", "state_is",
+                  "outputs", "count_side", "shift_side"),
+        "tbuf": ("input", "enable", "output"),
+        "physical": ()}
 
 
-def read_settings(path=SETTINGS):
+def read_settings(path=SETTINGS, grid_path=None):
+    """(grid, cells) of the settings file PATH; GRID_PATH, a file with a [grid]
+    table of its own, replaces its grid (tests/test_build.py's quick build)."""
     data = read_toml(path, "characterisation settings")
+    grid_from = path
+    if grid_path is not None:
+        data["grid"] = read_toml(grid_path, "characterisation grid").get("grid", {})
+        grid_from = grid_path
     grid = data.get("grid", {})
     for key in ("slew_ns", "load_pf", "width_slew_ns"):
         values = grid.get(key)
         if not values or any(not isinstance(v, (int, float)) or v <= 0 for v in values) \
                 or values != sorted(set(values)):
-            raise CharError(f"{path}: [grid] {key} must be positive numbers in rising order")
+            raise CharError(f"{grid_from}: [grid] {key} must be positive numbers in rising order")
     cells = data.get("cell", {})
     for name, s in cells.items():
         if s.get("kind") not in KINDS:
             raise CharError(f"{path}: cell {name}: kind must be one of {', '.join(KINDS)}")
-        if s["kind"] == "toggle":
-            for key in ("clock", "state_net", "outputs"):
-                if key not in s:
-                    raise CharError(f"{path}: cell {name}: missing key {key}")
-            if sorted(s["outputs"].values()) not in (["IQ"], ["IQN"], ["IQ", "IQN"]):
-                raise CharError(f"{path}: cell {name}: outputs must be IQ and/or IQN")
+        for key in KEYS[s["kind"]]:
+            if key not in s:
+                raise CharError(f"{path}: cell {name}: missing key {key}")
+        if "outputs" in KEYS[s["kind"]] and (not isinstance(s["outputs"], dict) or sorted(
+                s["outputs"].values()) not in (["IQ"], ["IQN"], ["IQ", "IQN"])):
+            raise CharError(f"{path}: cell {name}: outputs must be IQ and/or IQN")
+        if s["kind"] == "shift":
+            check_shift(path, name, s)
     return grid, cells
+
+
+def check_shift(path, name, s):
+    """A shift cell's settings: IQ among its outputs, state_is IQ or IQN, and
+    side levels (0 or 1) only for pins that the mode leaves alone."""
+    if "IQ" not in s["outputs"].values():
+        raise CharError(f"{path}: cell {name}: a shift cell needs an output with function IQ")
+    if s["state_is"] not in ("IQ", "IQN"):
+        raise CharError(f"{path}: cell {name}: state_is must be IQ or IQN")
+    pins = [s[k] for k in ("clock", "shift_clock", "data", "mode", "mode_n")]
+    if len(set(pins)) != len(pins):
+        raise CharError(f"{path}: cell {name}: clock, shift_clock, data, mode and mode_n must differ")
+    for key, allowed in (("count_side", {s["shift_clock"], s["data"]}), ("shift_side", {s["clock"]})):
+        side = s[key]
+        if not isinstance(side, dict) or set(side) != allowed or any(v not in (0, 1) for v in side.values()):
+            raise CharError(f"{path}: cell {name}: {key} must give {' and '.join(sorted(allowed))} "
+                            f"a level, 0 or 1")
 
 
 def lef_area(path, cell):
@@ -66,19 +101,20 @@ def device_count(netlist):
                if l[:1].upper() in ("X", "M"))
 
 
-# Each job is (kind, arguments); run_job runs one in a worker.
+# Each job is (runner, arguments); run_job runs one in a worker.
+RUNNERS = {"arc": toggle.measure_point, "pulse": pulse.least_width, "leakage": leakage.measure_leakage,
+           "shift_arc": shift.measure_shift_point, "pins": shift.measure_pins, "mode": shift.measure_mode,
+           "constraint": setup_hold.least_time, "shift_leakage": shift.measure_leakage,
+           "tbuf_arc": tbuf.measure_arc, "tbuf_enable": tbuf.measure_enable,
+           "tbuf_disable": tbuf.measure_disable, "tbuf_zcap": tbuf.off_capacitance,
+           "tbuf_leakage": tbuf.measure_leakage}
+
+
 def run_job(job):
     kind, args = job
-    if kind == "arc":
-        bench, settings, slew, load, out, folder = args
-        return toggle.measure_point(bench, settings, slew, load, out, folder)
-    if kind == "pulse":
-        bench, settings, slew, high, state, loads, folder = args
-        return pulse.least_width(bench, settings, slew, high, state, loads, folder)
-    if kind == "leakage":
-        bench, settings, folder = args
-        return leakage.measure_leakage(bench, settings, folder)
-    raise CharError(f"unknown job {kind}")
+    if kind not in RUNNERS:
+        raise CharError(f"unknown job {kind}")
+    return RUNNERS[kind](*args)
 
 
 def toggle_jobs(bench, settings, grid, work):
@@ -126,33 +162,40 @@ def toggle_results(settings, grid, done):
             "leakage": done[("leakage",)]}
 
 
-def characterise(corners, grid, cells, jobs_n, pdk_root, out_dir, work_dir):
+JOBS = {"toggle": toggle_jobs, "shift": shift.jobs, "tbuf": tbuf.jobs}
+LONGEST = ("constraint", "pulse", "shift_leakage", "leakage")
+RESULTS = {"toggle": toggle_results, "shift": shift.results, "tbuf": tbuf.results}
+
+
+def characterise(corners, grid, cells, jobs_n, pdk_root, out_dir, work_dir,
+                 netlists="build/extracted", lefs="build/lef"):
     every = {}
     for corner in corners:
         for name, settings in cells.items():
-            if settings["kind"] != "toggle":
+            if settings["kind"] not in JOBS:
                 continue
-            bench = Bench(name, Path(f"build/extracted/{name}.spice"), corner, pdk_root)
+            bench = Bench(name, Path(netlists) / f"{name}.spice", corner, pdk_root)
             work = Path(work_dir) / corner.name / name
-            for key, job in toggle_jobs(bench, settings, grid, work).items():
+            for key, job in JOBS[settings["kind"]](bench, settings, grid, work).items():
                 every[(corner.name, name) + key] = job
-    keys = list(every)
+    # the bisections of every corner and cell first: they are the longest jobs
+    keys = sorted(every, key=lambda k: every[k][0] not in LONGEST)
     with ProcessPoolExecutor(max_workers=jobs_n) as pool:
         values = list(pool.map(run_job, [every[k] for k in keys]))
     done = dict(zip(keys, values))
     for corner in corners:
         results = {}
         for name, settings in cells.items():
-            netlist = Path(f"build/extracted/{name}.spice")
+            netlist = Path(netlists) / f"{name}.spice"
             Bench(name, netlist, corner, pdk_root)       # the netlist exists and holds the cell
-            area = lef_area(f"build/lef/{name}.lef", name)
+            area = lef_area(Path(lefs) / f"{name}.lef", name)
             if settings["kind"] == "physical":
                 if device_count(netlist) != 0:
                     raise CharError(f"{netlist}: {name} has devices but kind physical in {SETTINGS}")
                 results[name] = {"area": area, "leakage": 0.0}   # no device, no leakage path
                 continue
             mine = {k[2:]: v for k, v in done.items() if k[:2] == (corner.name, name)}
-            results[name] = {"area": area, **toggle_results(settings, grid, mine)}
+            results[name] = {"area": area, **RESULTS[settings["kind"]](settings, grid, mine)}
         write_outputs(corner, grid, cells, results, out_dir, work_dir)
 
 
@@ -163,8 +206,10 @@ def write_outputs(corner, grid, cells, results, out_dir, work_dir):
     tmp = out.with_suffix(".lib.tmp")
     tmp.write_text(text)
     tmp.replace(out)
-    # JSON keys are strings: leakage's (clock, state) becomes "clock,state"
-    record = {name: {k: ({f"{c},{st}": x for (c, st), x in v.items()} if k == "leakage" and isinstance(v, dict)
+    # JSON keys are strings: a toggle's leakage key (clock, state) becomes "clock,state"
+    def plain(key):
+        return ",".join(map(str, key)) if isinstance(key, tuple) else key
+    record = {name: {k: ({plain(key): x for key, x in v.items()} if k == "leakage" and isinstance(v, dict)
                          else v) for k, v in r.items()} for name, r in results.items()}
     Path(work_dir, f"{corner.name}.json").write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
     print(f"wrote {out}")
@@ -177,16 +222,26 @@ def main(argv=None):
     ap.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
     ap.add_argument("--out", default="build/lib")
     ap.add_argument("--work", default="build/char")
+    ap.add_argument("--settings", default=str(SETTINGS))
+    ap.add_argument("--grid", help="a file whose [grid] replaces the settings' grid")
+    ap.add_argument("--cell", action="append", help="a cell of the settings (default: all)")
+    ap.add_argument("--netlists", default="build/extracted")
+    ap.add_argument("--lef", default="build/lef")
     args = ap.parse_args(argv)
     all_corners = read_corners()
     names = args.corner or list(all_corners)
     unknown = [n for n in names if n not in all_corners]
     if unknown:
         raise CharError(f"no corner {', '.join(unknown)} in the specification ({', '.join(all_corners)})")
-    grid, cells = read_settings()
+    grid, cells = read_settings(args.settings, args.grid)
+    if args.cell:
+        missing = [c for c in args.cell if c not in cells]
+        if missing:
+            raise CharError(f"{args.settings}: no cell {', '.join(missing)}")
+        cells = {name: s for name, s in cells.items() if name in args.cell}
     Path(args.work).mkdir(parents=True, exist_ok=True)
     characterise([all_corners[n] for n in names], grid, cells, max(1, args.jobs),
-                 args.pdk_root, args.out, args.work)
+                 args.pdk_root, args.out, args.work, args.netlists, args.lef)
 
 
 if __name__ == "__main__":

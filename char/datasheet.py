@@ -1,12 +1,15 @@
 """Write docs/datasheet.md (to build/docs/datasheet.md; `make views` copies
 it): the slices' figures from their Liberty beside the kit's cell that each
-stands in for, read from the kit's own Liberty at the same corner.
+stands in for, read from the kit's own Liberty at the same corner, and
+cnt_sh's mode-change protocol in words and as the timing diagram that
+benches/mode_diagram.py draws (build/docs/mode_diagram.md, an input).
 
-    python -m char.datasheet OUT
+    python -m char.datasheet OUT [--diagram build/docs/mode_diagram.md] [--lib build/lib]
 
 Every figure is read from a Liberty file (no simulation here): delays and
 energies at one point, input slew REF_SLEW and load REF_LOAD, interpolated
-as STA tools do where the kit's grid does not hold that point.
+as STA tools do where the kit's grid does not hold that point; setup and
+hold at REF_SLEW for both pins.
 """
 
 import argparse
@@ -27,12 +30,41 @@ ROWS = [("cnt_tspc", "CI", "Q", ["!Q", "Q"]),
         ("sg13g2_dfrbp_1", "CLK", "Q", ["(D * RESET_B * !Q * Q_N)", "(!D * RESET_B * Q * !Q_N)"])]
 
 
+def end_segment(index, x):
+    """(X moved onto INDEX, the amount it was off, the pair of index points
+    whose segment carries it past the end): an X inside has no pair."""
+    inside = min(max(x, index[0]), index[-1])
+    if x == inside:
+        return inside, 0.0, None
+    return inside, x - inside, (0, 1) if x < index[0] else (len(index) - 2, len(index) - 1)
+
+
 def table_at(group, slew, load):
+    """The table's value at (SLEW, LOAD): bilinear inside its grid, and
+    linear along the end segment past it, as STA tools do (the kit's
+    three-state tables start at 5.5 fF, a little above REF_LOAD)."""
     index_1 = numbers(group.attrs["index_1"])
     rows = [numbers([r]) for r in group.attrs["values"]]
     if "index_2" not in group.attrs:
-        return interpolate_1d(index_1, rows[0], slew)
-    return interpolate(index_1, numbers(group.attrs["index_2"]), rows, slew, load)
+        x, off, pair = end_segment(index_1, slew)
+        value = interpolate_1d(index_1, rows[0], x)
+        if pair:
+            a, b = pair
+            value += off * (rows[0][b] - rows[0][a]) / (index_1[b] - index_1[a])
+        return value
+    index_2 = numbers(group.attrs["index_2"])
+    x, off_x, pair_x = end_segment(index_1, slew)
+    y, off_y, pair_y = end_segment(index_2, load)
+    value = interpolate(index_1, index_2, rows, x, y)
+    if pair_x:
+        a, b = (index_1[k] for k in pair_x)
+        value += off_x * (interpolate(index_1, index_2, rows, b, y)
+                          - interpolate(index_1, index_2, rows, a, y)) / (b - a)
+    if pair_y:
+        a, b = (index_2[k] for k in pair_y)
+        value += off_y * (interpolate(index_1, index_2, rows, x, b)
+                          - interpolate(index_1, index_2, rows, x, a)) / (b - a)
+    return value
 
 
 def figures(lib, cell_name, clock, out, clock_states, where):
@@ -59,7 +91,143 @@ def figures(lib, cell_name, clock, out, clock_states, where):
     return (float(cell.attrs["area"]), rise, fall, energy, float(cell.attrs["cell_leakage_power"]))
 
 
-def datasheet(pdk_root):
+def timing_of(pin, related, kinds, where):
+    found = [t for t in pin.find("timing") if t.attrs.get("related_pin") == related
+             and t.attrs.get("timing_type", "combinational") in kinds]
+    if len(found) != 1:
+        raise CharError(f"{where}: pin {pin.args[0]}: {len(found)} {' or '.join(kinds)} arcs from {related}, not one")
+    return found[0]
+
+
+def power_of(pin, related, where, when=None):
+    found = [p for p in pin.find("internal_power") if p.attrs.get("related_pin") == related
+             and (when is None or p.attrs.get("when") == when)]
+    if len(found) != 1:
+        raise CharError(f"{where}: pin {pin.args[0]}: {len(found)} internal_power groups from {related}"
+                        f"{f' when {when}' if when else ''}, not one")
+    return found[0]
+
+
+def pin_fall(pin, when, where):
+    """fall_power (pJ) of PIN's own internal_power WHEN, at REF_SLEW."""
+    found = [p for p in pin.find("internal_power") if p.attrs.get("when") == when and "related_pin" not in p.attrs]
+    if len(found) != 1:
+        raise CharError(f"{where}: pin {pin.args[0]}: no internal_power when {when}")
+    return table_at(found[0].one("fall_power"), REF_SLEW, REF_LOAD)
+
+
+def edge_figures(cell, clock, out, fall_states, where):
+    """Clock-to-OUT rise and fall (ps) and energy per cycle (fJ): the mean of
+    OUT's rise and fall energy from CLOCK plus the mean of the clock pin's
+    fall_power in FALL_STATES (`when` texts)."""
+    pin = cell.one("pin", out, where=where)
+    timing = timing_of(pin, clock, ("rising_edge",), where)
+    rise = table_at(timing.one("cell_rise"), REF_SLEW, REF_LOAD) * 1e3
+    fall = table_at(timing.one("cell_fall"), REF_SLEW, REF_LOAD) * 1e3
+    power = power_of(pin, clock, where)
+    switch = sum(table_at(power.one(k), REF_SLEW, REF_LOAD) for k in ("rise_power", "fall_power")) / 2
+    clock_pin = cell.one("pin", clock, where=where)
+    quiet = [pin_fall(clock_pin, when, where) for when in fall_states]
+    return rise, fall, (switch + sum(quiet) / len(quiet)) * 1e3
+
+
+def setup_hold(cell, data, clock, where):
+    """Setup and hold (ps) of DATA to CLOCK: each the greater of its rise
+    and fall constraint at REF_SLEW for both pins."""
+    pin = cell.one("pin", data, where=where)
+    out = []
+    for kind in ("setup_rising", "hold_rising"):
+        timing = timing_of(pin, clock, (kind,), where)
+        out.append(max(interpolate(numbers(t.attrs["index_1"]), numbers(t.attrs["index_2"]),
+                                   [numbers([r]) for r in t.attrs["values"]], REF_SLEW, REF_SLEW)
+                       for t in (timing.one("rise_constraint"), timing.one("fall_constraint"))) * 1e3)
+    return out
+
+
+# (corner, our cell's name, the kit's) -> rows; the kit's names of pins and states
+SHIFT_KIT = {"cell": "sg13g2_dfrbp_1", "clock": "CLK", "data": "D", "out": "Q",
+             "toggle": ["(D * RESET_B * !Q * Q_N)", "(!D * RESET_B * Q * !Q_N)"],
+             "shift": ["(D * RESET_B * Q * !Q_N)", "(!D * RESET_B * !Q * Q_N)"]}
+SHIFT_OURS = {"cell": "cnt_sh", "clock": "CI", "shift_clock": "SCK", "data": "D", "out": "Q",
+              "toggle": ["!LOAD&Q", "!LOAD&!Q"], "shift": ["LOAD&D&Q", "LOAD&!D&!Q"]}
+TBUF_KIT = {"cell": "sg13g2_ebufn_2", "input": "A", "enable": "TE_B", "out": "Z"}
+TBUF_OURS = {"cell": "col_tbuf", "input": "A", "enable": "OE", "out": "Z"}
+
+
+def shift_row(lib, names, where):
+    """Area, count (toggle) clock to Q rise, fall, energy; shift clock to Q
+    rise, fall, energy; setup, hold; leakage of cnt_sh or the kit's
+    flip-flop (whose one clock serves both)."""
+    cell = lib.one("cell", names["cell"], where=where)
+    where = f"{where}: {names['cell']}"
+    toggle = edge_figures(cell, names["clock"], names["out"], names["toggle"], where)
+    shifting = edge_figures(cell, names.get("shift_clock", names["clock"]), names["out"], names["shift"], where)
+    sh = setup_hold(cell, names["data"], names.get("shift_clock", names["clock"]), where)
+    return (float(cell.attrs["area"]), *toggle, *shifting, *sh, float(cell.attrs["cell_leakage_power"]))
+
+
+def tbuf_row(lib, names, where):
+    """Area, A to Z rise and fall, enable to Z rise and fall, disable 0-to-Z
+    and 1-to-Z (ps), energy per A toggle (fJ), Z's capacitance (fF),
+    leakage (pW)."""
+    cell = lib.one("cell", names["cell"], where=where)
+    where = f"{where}: {names['cell']}"
+    z = cell.one("pin", names["out"], where=where)
+    figures = [float(cell.attrs["area"])]
+    for related, kind in ((names["input"], ("combinational",)), (names["enable"], ("three_state_enable",)),
+                          (names["enable"], ("three_state_disable",))):
+        timing = timing_of(z, related, kind, where)
+        figures += [table_at(timing.one(k), REF_SLEW, REF_LOAD) * 1e3 for k in ("cell_rise", "cell_fall")]
+    power = power_of(z, names["input"], where)
+    figures.append(sum(table_at(power.one(k), REF_SLEW, REF_LOAD) for k in ("rise_power", "fall_power")) / 2 * 1e3)
+    figures += [float(z.attrs["capacitance"]) * 1e3, float(cell.attrs["cell_leakage_power"])]
+    return figures
+
+
+def diagram_text(path):
+    """The timing diagram of benches/mode_diagram.py, its headings one level
+    down; CharError naming PATH if it is missing or holds no diagram."""
+    try:
+        text = Path(path).read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise CharError(f"{path}: cnt_sh's mode-change timing diagram not found "
+                        f"(benches/mode_diagram.py writes it)") from None
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("# ") or "```" not in text:
+        raise CharError(f"{path}: not a timing diagram of benches/mode_diagram.py (no title or no drawing)")
+    body = ["#" + l if l.startswith("## ") else l for l in lines[1:]]
+    while body and not body[0].strip():
+        body.pop(0)
+    return body
+
+
+PROTOCOL = """## cnt_sh's mode change
+
+LOAD picks the mode: with LOAD = 0 (LOADN = 1) cnt_sh counts, toggling on
+each rising CI; with LOAD = 1 (LOADN = 0) it shifts, taking D on each rising
+SCK. Its clock is CI or SCK through a pair of transmission gates that LOAD
+and LOADN switch. The protocol (architecture, section 1), kept by every
+bench:
+
+- SCK rests high (its level after an edge) while LOAD falls, and low (its
+  level before an edge) while LOAD rises;
+- LOADN is LOAD's complement, and may lag or lead it by up to 100 ps either
+  way: on their own column buses they arrive apart.
+
+Kept, the bit's clock moves from one source to the other without a rising
+edge, whatever CI and the stored word hold, and the word is kept: the mode
+change counts nothing and shifts nothing. Broken (LOAD rising while SCK is
+high and CI low, or falling while SCK is low and CI high), the clock rises as
+the data select moves, and the bit races between D and its own toggle: in
+schematic runs it took D in some cases and toggled in others
+(docs/characterisation.md), so the Liberty's statetable gives its state as X
+there, and a column read after such a change may read wrong. The runs below, of a 4-bit column on cnt_sh's
+schematic, show both.
+"""
+
+
+def datasheet(pdk_root, diagram=Path("build/docs/mode_diagram.md"), lib_dir=Path("build/lib")):
+    diagram_lines = diagram_text(diagram)
     corners = read_corners()
     lines = ["# inrush-nibble datasheet",
              "",
@@ -85,7 +253,7 @@ def datasheet(pdk_root):
              "|---|---|---|---|---|---|---|"]
     for name in ("tt", "ss"):
         corner = corners[name]
-        ours = Path(f"build/lib/{corner.lib_name}.lib")
+        ours = Path(lib_dir) / f"{corner.lib_name}.lib"
         kit = Path(pdk_root) / KIT_LIB.format(KIT_CORNER[name])
         for (cell, clock, out, states), path in zip(ROWS, (ours, kit)):
             lib = read(path)
@@ -94,21 +262,82 @@ def datasheet(pdk_root):
     lines += ["", "cnt_tspc's Q comes through a small output inverter (0.30 um) from QN, which",
               "drives the next bit's CI in a chain and rises sooner:", ""]
     for name in ("tt", "ss"):
-        lib = read(Path(f"build/lib/{corners[name].lib_name}.lib"))
+        lib = read(Path(lib_dir) / f"{corners[name].lib_name}.lib")
         _, rise, fall, _, _ = figures(lib, "cnt_tspc", "CI", "QN", ROWS[0][3], name)
         lines.append(f"- {name}: CI to QN rise {rise:.1f} ps, fall {fall:.1f} ps (same point).")
     lines += ["", "cnt_tspc has no reset and no data input: it is the bare counter bit of",
               "tspc16 (architecture, section 1); sg13g2_dfrbp_1 as a toggle needs its Q_N",
-              "wired to D. The counter bit with readout, cnt_sh, comes in build order step 3.", ""]
+              "wired to D. The counter bit with readout is cnt_sh, below.", ""]
+    lines += shift_section(corners, pdk_root, lib_dir) + tbuf_section(corners, pdk_root, lib_dir)
+    lines += PROTOCOL.splitlines() + [""] + diagram_lines + [""]
     return "\n".join(lines)
+
+
+def sources(corners, lib_dir):
+    return [f"Figures from {', '.join(str(Path(lib_dir) / f'{corners[n].lib_name}.lib') for n in ('tt', 'ss'))}",
+            "(char/characterise.py at that corner on the netlist of `signoff extract`) and",
+            f"the kit's {', '.join(KIT_LIB.format(KIT_CORNER[n]).split('/')[-1] for n in ('tt', 'ss'))}."]
+
+
+def shift_section(corners, pdk_root, lib_dir):
+    lines = ["## cnt_sh beside the kit's sg13g2_dfrbp_1", ""] + sources(corners, lib_dir) + [
+        "",
+        f"At input slew {REF_SLEW * 1e3:g} ps and load {REF_LOAD * 1e3:g} fF, as above. Count: cnt_sh with",
+        "LOAD = 0, clocked by CI; the kit's flip-flop as a toggle (Q_N to D). Shift:",
+        "cnt_sh with LOAD = 1, clocked by SCK; the kit's flip-flop taking D. Energy per",
+        "cycle: the mean of Q's rise and fall energy from the clock plus the clock",
+        "pin's falling-edge energy in the states that the cycle leaves (count: Q",
+        "either way, D = !Q for the kit's; shift: D = Q). Setup and hold of D to the",
+        "shift clock (the kit's: to CLK), the greater of D rising and falling, at",
+        f"{REF_SLEW * 1e3:g} ps on both pins. Leakage: cell_leakage_power, the mean over the states.",
+        "",
+        "| corner | cell | area um^2 | count: clock to Q rise ps | fall ps | energy fJ "
+        "| shift: clock to Q rise ps | fall ps | energy fJ | setup ps | hold ps | leakage pW |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name in ("tt", "ss"):
+        corner = corners[name]
+        for names, path in ((SHIFT_OURS, Path(lib_dir) / f"{corner.lib_name}.lib"),
+                            (SHIFT_KIT, Path(pdk_root) / KIT_LIB.format(KIT_CORNER[name]))):
+            f = shift_row(read(path), names, str(path))
+            lines.append(f"| {name} | {names['cell']} | {f[0]:.2f} | {f[1]:.1f} | {f[2]:.1f} | {f[3]:.1f} "
+                         f"| {f[4]:.1f} | {f[5]:.1f} | {f[6]:.1f} | {f[7]:.0f} | {f[8]:.0f} | {f[9]:.0f} |")
+    return lines + ["", "sg13g2_dfrbp_1 has a reset (RESET_B) and one clock; cnt_sh has no reset, and",
+                    "its two clocks are picked by LOAD by the protocol below.", ""]
+
+
+def tbuf_section(corners, pdk_root, lib_dir):
+    lines = ["## col_tbuf beside the kit's sg13g2_ebufn_2", ""] + sources(corners, lib_dir) + [
+        "",
+        f"At input slew {REF_SLEW * 1e3:g} ps and load {REF_LOAD * 1e3:g} fF. Enable: OE rising (the kit's",
+        "TE_B falling), Z from the rail opposite to A; rise and fall are Z's. Disable:",
+        "0 to Z and 1 to Z (cell_rise and cell_fall of the three_state_disable arc;",
+        "ours: the driving device's current down to 10 % of its value while on, with",
+        "Z held at vdd/2). Energy per A toggle: the mean of Z's rise and fall energy",
+        "from A. Z's capacitance: with the driver off (ours: charge over swing from",
+        "outside, OE = 0). Leakage: cell_leakage_power, the mean over the states (ours",
+        "with OE = 0: Z held at 0 and at vdd in turn).",
+        "",
+        "| corner | cell | area um^2 | A to Z rise ps | fall ps | enable rise ps | fall ps "
+        "| disable 0-Z ps | 1-Z ps | energy fJ | Z cap fF | leakage pW |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name in ("tt", "ss"):
+        corner = corners[name]
+        for names, path in ((TBUF_OURS, Path(lib_dir) / f"{corner.lib_name}.lib"),
+                            (TBUF_KIT, Path(pdk_root) / KIT_LIB.format(KIT_CORNER[name]))):
+            f = tbuf_row(read(path), names, str(path))
+            lines.append(f"| {name} | {names['cell']} | {f[0]:.2f} | " + " | ".join(f"{x:.1f}" for x in f[1:8])
+                         + f" | {f[8]:.2f} | {f[9]:.0f} |")
+    return lines + [""]
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("out")
     ap.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    ap.add_argument("--diagram", default="build/docs/mode_diagram.md")
+    ap.add_argument("--lib", default="build/lib")
     args = ap.parse_args(argv)
-    text = datasheet(args.pdk_root)
+    text = datasheet(args.pdk_root, Path(args.diagram), Path(args.lib))
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)

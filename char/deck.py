@@ -46,6 +46,19 @@ def pulse_pwl(vdd, t0, width, ramp, high=True):
     return points
 
 
+def fixed_sources(vdd, levels):
+    """A DC source on each pin of LEVELS (pin -> 0 or 1)."""
+    return [f"v{pin.lower()} {pin.lower()} 0 {level * vdd:g}" for pin, level in levels.items()]
+
+
+def state_ic(cell, state, vdd):
+    """The .ic line that puts the cell's state node where STATE (0 or 1) has
+    it; state_is IQ (the default) means the node is high in state 1, IQN
+    (cnt_sh's Z, which holds !Q) that it is low."""
+    high = state if cell.get("state_is", "IQ") == "IQ" else 1 - state
+    return f".ic v(xdut.{cell['state_net']})={high * vdd:g}"
+
+
 @dataclass
 class Bench:
     cell: str

@@ -2,7 +2,7 @@
 state 0 or 1), from one transient that clocks it through them in turn and
 averages the supply current at the end of each long rest."""
 
-from char.deck import edges_pwl, ramp_time
+from char.deck import edges_pwl, pwl, ramp_time
 from char.errors import CharError
 from char.spice import run_deck
 
@@ -49,4 +49,55 @@ def measure_leakage(bench, cell, folder):
         if power[(clk, state)] < 0:
             raise CharError(f"{folder}/deck.sp: the supply takes in {-power[(clk, state)]:.3g} pW "
                             f"in state {state}, clock {clk}: not at rest")
+    return power
+
+
+def rests_deck(bench, title, start, ic_lines, rests):
+    """Deck text and measurement names of a run through RESTS, each
+    (pin -> level it moves to at the rest's start, output -> its level): the
+    first is the power-up state and moves nothing; each rest lasts REST_NS,
+    every edge at SLEW_NS."""
+    vdd = bench.corner.vdd
+    ramp = ramp_time(SLEW_NS)
+    level = dict(start)
+    points = {pin: [(0.0, lv * vdd)] for pin, lv in start.items()}
+    for k, (moves, _) in enumerate(rests):
+        if (k == 0) != (not moves):
+            raise CharError(f"{bench.cell}: {title}: the first rest is the power-up state, "
+                            f"and every later one moves a pin")
+        for pin, lv in moves.items():
+            if pin not in level or level[pin] == lv:
+                raise CharError(f"{bench.cell}: {title}: rest {k} cannot move {pin} to {lv}")
+            points[pin] += [(REST_NS * k, level[pin] * vdd), (REST_NS * k + ramp, lv * vdd)]
+            level[pin] = lv
+    lines = [f"v{pin.lower()} {pin.lower()} 0 {pwl(p)}" for pin, p in points.items()] + list(ic_lines)
+    meas, names = [], []
+    for k, (_, expect) in enumerate(rests):
+        end = REST_NS * (k + 1)
+        meas.append(f".meas tran i{k} avg i(vvdd) from={end - AVERAGE_NS:.6g}n to={end:.6g}n")
+        names.append(f"i{k}")
+        for out in expect:
+            meas.append(f".meas tran v{k}_{out.lower()} find v({out.lower()}) at={end:.6g}n")
+            names.append(f"v{k}_{out.lower()}")
+    deck = bench.deck(title, lines, REST_NS * len(rests) + 1.0, 0.5, meas)
+    return deck, names
+
+
+def measure_rests(bench, title, start, ic_lines, rests, folder):
+    """Leakage power (pW) at the end of each rest of RESTS (rests_deck);
+    CharError if an output is more than 10 % of vdd off the level the rest
+    expects, or the supply takes current in."""
+    deck, names = rests_deck(bench, title, start, ic_lines, rests)
+    r = run_deck(folder, deck, names, bench.pdk_root)
+    vdd = bench.corner.vdd
+    power = []
+    for k, (_, expect) in enumerate(rests):
+        for out, lv in expect.items():
+            if abs(r[f"v{k}_{out.lower()}"] - lv * vdd) > 0.1 * vdd:
+                raise CharError(f"{folder}/deck.sp: {out} at {r[f'v{k}_{out.lower()}']:.3f} V in rest {k}: "
+                                f"{bench.cell} did not reach the state to be measured")
+        watts = -r[f"i{k}"] * vdd * 1e12
+        if watts < 0:
+            raise CharError(f"{folder}/deck.sp: the supply takes in {-watts:.3g} pW in rest {k}: not at rest")
+        power.append(watts)
     return power

@@ -156,13 +156,179 @@ def toggle_cell(name, settings, data, grid):
     return out
 
 
+def statetable(settings):
+    """The state of a shift cell (cnt_sh) as a statetable on IQ: the data on
+    the rising shift clock in shift mode, a toggle on the rising count clock
+    in count mode, and X where the mode changes against the protocol (the
+    select's clock rises as the mode moves: the bit races between its two
+    data sources, so the outcome is not defined)."""
+    ci, sck, m, mn, d = (settings[k] for k in ("clock", "shift_clock", "mode", "mode_n", "data"))
+    rows = ["L H R F - : - : X",      # mode rises while the shift clock is high, the count clock low
+            "H L F R - : - : X",      # mode falls while the shift clock is low, the count clock high
+            "- R H L L : - : L",      # shift mode: the data on the rising shift clock
+            "- R H L H : - : H",
+            "R - L H - : L : H",      # count mode: a toggle on the rising count clock
+            "R - L H - : H : L",
+            "- - - - - : - : N"]      # else the state holds
+    out = [f'    statetable ("{ci} {sck} {m} {mn} {d}", "IQ") {{',
+           f'      table : "{rows[0]}, \\']
+    out += [f"               {r}, \\" for r in rows[1:-1]]
+    out += [f'               {rows[-1]}";', "    }"]
+    return out
+
+
+def power_group(when, rise, fall, slews, related=None):
+    """An internal_power group of an input pin: 1-D tables over the slews."""
+    out = ["      internal_power () {"]
+    if related:
+        out.append(f'        related_pin : "{related}";')
+    if when:
+        out.append(f'        when : "{when}";')
+    out += table("rise_power", "pin_energy_template", rise, 8, slews)
+    out += table("fall_power", "pin_energy_template", fall, 8, slews)
+    out.append("      }")
+    return out
+
+
+def input_pin(pin, cap, slews, clock=False):
+    return ([f"    pin ({pin}) {{", '      direction : "input";'] + (["      clock : true;"] if clock else [])
+            + ['      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
+               f"      capacitance : {num((cap['rise'] + cap['fall']) / 2)};",
+               f"      rise_capacitance : {num(cap['rise'])};",
+               f"      fall_capacitance : {num(cap['fall'])};",
+               f"      max_transition : {num(slews[-1])};"])
+
+
+def width_timing(pin, widths, data):
+    out = ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
+    out += table("rise_constraint", "width_template", data["high"], 8, widths)
+    out += table("fall_constraint", "width_template", data["low"], 8, widths)
+    return out + ["      }"]
+
+
+def shift_cell(name, settings, data, grid):
+    """A counter bit with shift readout (cnt_sh): the statetable, both
+    clocks with their pulse widths, the data pin's setup and hold to the
+    shift clock, each pin's energy by state, and each output's arcs from
+    both clocks (char/shift.py)."""
+    slews, loads, widths = grid["slew_ns"], grid["load_pf"], grid["width_slew_ns"]
+    ci, sck, m, mn, d = (settings[k] for k in ("clock", "shift_clock", "mode", "mode_n", "data"))
+    leak = data["leakage"]
+    out = [f"  cell ({name}) {{", f"    area : {num(data['area'])};",
+           f"    cell_leakage_power : {num(sum(leak.values()) / len(leak))};"]
+    for when, value in leak.items():
+        out += ["    leakage_power () {", f'      when : "{when}";', f"      value : {num(value)};", "    }"]
+    out += pg_pins() + statetable(settings)
+    power = data["power"]
+    for pin in (ci, sck):
+        out += input_pin(pin, data["caps"][pin], slews, clock=True)
+        out += width_timing(pin, widths, data["pulse_width"][pin])
+        for when, p in power[pin].items():
+            out += power_group(when, p["rise"], p["fall"], slews)
+        out.append("    }")
+    out += input_pin(d, data["caps"][d], slews)
+    for kind in ("setup", "hold"):
+        out += ["      timing () {", f'        related_pin : "{sck}";', f"        timing_type : {kind}_rising;"]
+        for edge in ("rise", "fall"):
+            out += table(f"{edge}_constraint", "constraint_template", data["constraint"][kind][edge], 8,
+                         widths, widths)
+        out.append("      }")
+    for when, p in power[d].items():
+        out += power_group(when, p["rise"], p["fall"], slews)
+    out.append("    }")
+    for pin in (m, mn):
+        out += input_pin(pin, data["caps"][pin], slews)
+        for when, p in power[pin].items():
+            out += power_group(when, p["rise"], p["fall"], slews)
+        out.append("    }")
+    for pin, function in settings["outputs"].items():
+        out += [f"    pin ({pin}) {{", '      direction : "output";',
+                f'      function : "{"IQ" if function == "IQ" else "!IQ"}";',
+                '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
+                f"      max_capacitance : {num(loads[-1])};"]
+        for clock in (ci, sck):
+            t = data["tables"][clock][pin]
+            out += ["      timing () {", f'        related_pin : "{clock}";', "        timing_type : rising_edge;",
+                    "        timing_sense : non_unate;"]
+            for kind, key in (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"),
+                              ("cell_fall", "delay_fall"), ("fall_transition", "slew_fall")):
+                out += table(kind, "delay_template", t[key], 8, slews, loads)
+            out += ["      }", "      internal_power () {", f'        related_pin : "{clock}";']
+            out += table("rise_power", "energy_template", t["energy_rise"], 8, slews, loads)
+            out += table("fall_power", "energy_template", t["energy_fall"], 8, slews, loads)
+            out.append("      }")
+        out.append("    }")
+    out.append("  }")
+    return out
+
+
+def tbuf_cell(name, settings, data, grid):
+    """A three-state driver (col_tbuf): Z = A while the enable is high, its
+    capacitance measured with the driver off, the A-to-Z arc and the
+    enable's three_state_enable and three_state_disable arcs
+    (char/tbuf.py)."""
+    slews, loads = grid["slew_ns"], grid["load_pf"]
+    a, oe, z = settings["input"], settings["enable"], settings["output"]
+    leak = data["leakage"]
+    out = [f"  cell ({name}) {{", f"    area : {num(data['area'])};",
+           f"    cell_leakage_power : {num(sum(leak.values()) / len(leak))};"]
+    for when, value in leak.items():
+        out += ["    leakage_power () {", f'      when : "{when}";', f"      value : {num(value)};", "    }"]
+    out += pg_pins()
+    power = data["power"]
+    out += input_pin(a, data["caps"][a], slews)
+    out += power_group(f"!{oe}", power[a]["rise"], power[a]["fall"], slews) + ["    }"]
+    out += input_pin(oe, data["caps"][oe], slews)
+    out += power_group("", power[oe]["rise"], power[oe]["fall"], slews) + ["    }"]
+    cap = data["caps"][z]
+    out += [f"    pin ({z}) {{", '      direction : "output";', f'      function : "{a}";',
+            f'      three_state : "!{oe}";', '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
+            f"      capacitance : {num((cap['rise'] + cap['fall']) / 2)};",
+            f"      rise_capacitance : {num(cap['rise'])};", f"      fall_capacitance : {num(cap['fall'])};",
+            f"      max_capacitance : {num(loads[-1])};"]
+    arcs = (("arc", a, "combinational", "positive_unate"), ("enable", oe, "three_state_enable", "positive_unate"),
+            ("disable", oe, "three_state_disable", "negative_unate"))
+    for kind, related, timing_type, sense in arcs:
+        t = data["tables"][kind]
+        out += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {timing_type};",
+                f"        timing_sense : {sense};"]
+        for group, key in (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"),
+                           ("cell_fall", "delay_fall"), ("fall_transition", "slew_fall")):
+            if key in t:
+                out += table(group, "delay_template", t[key], 8, slews, loads)
+        out.append("      }")
+    for kind, related in (("arc", a), ("enable", oe)):
+        t = data["tables"][kind]
+        out += ["      internal_power () {", f'        related_pin : "{related}";']
+        out += table("rise_power", "energy_template", t["energy_rise"], 8, slews, loads)
+        out += table("fall_power", "energy_template", t["energy_fall"], 8, slews, loads)
+        out.append("      }")
+    out += ["    }", "  }"]
+    return out
+
+
+def constraint_template(grid):
+    """The setup and hold tables' template: data slew by clock slew (ns)."""
+    widths = grid["width_slew_ns"]
+    return ["  lu_table_template (constraint_template) {",
+            "    variable_1 : constrained_pin_transition;",
+            "    variable_2 : related_pin_transition;",
+            f"    index_1 ({row(widths)});", f"    index_2 ({row(widths)});", "  }"]
+
+
 def write_library(corner, grid, cells, results):
     """The whole Liberty text: CELLS (name -> settings) in order."""
     lines = header(corner, grid, "Figures: char/README.md says what each is.")
+    if any(s["kind"] == "shift" for s in cells.values()):
+        lines += constraint_template(grid)
     for name, settings in cells.items():
         if settings["kind"] == "physical":
             lines += physical_cell(name, results[name])
         elif settings["kind"] == "toggle":
             lines += toggle_cell(name, settings, results[name], grid)
+        elif settings["kind"] == "shift":
+            lines += shift_cell(name, settings, results[name], grid)
+        elif settings["kind"] == "tbuf":
+            lines += tbuf_cell(name, settings, results[name], grid)
     lines.append("}")
     return "\n".join(lines) + "\n"

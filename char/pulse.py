@@ -6,11 +6,16 @@ between two rising edges must take the bit from !s back to s, and a full
 cycle after it to !s again. The least width that works, from either state,
 times MARGIN is the Liberty figure: signoff's arcs check wants the cell to
 work at the figure and to be disturbed 30 % short of it.
+
+A clock that takes data (cnt_sh's SCK, settings key `data`) is tried the same
+way, with the data pin set before each rising edge to the level that the
+toggle would take: the complement of the state, changed DATA_LEAD_NS ns
+before the edge or DATA_LAG_NS ns after the one before.
 """
 
 import math
 
-from char.deck import pulse_pwl, pwl, ramp_time
+from char.deck import fixed_sources, pulse_pwl, pwl, ramp_time, state_ic
 from char.errors import CharError
 from char.spice import run_deck
 
@@ -20,6 +25,8 @@ DOUBLINGS = 5          # upper end doubled at most 5 times
 STEPS = 8              # bisection steps: to the upper end / 256 (0.4 %)
 T_FIRST = 0.3          # ns of rest after power-up
 SETTLE = 2.0           # ns for the bit to settle after an edge
+DATA_LAG_NS = 1.0      # ns after a rising edge at which the data pin may change
+DATA_LEAD_NS = 1.0     # ns before a rising edge by which it has changed
 
 
 def pulse_deck(bench, cell, slew, width, high, state, loads_pf):
@@ -30,6 +37,9 @@ def pulse_deck(bench, cell, slew, width, high, state, loads_pf):
     ramp = ramp_time(slew)
     clock = cell["clock"].lower()
     out, function = next(iter(cell["outputs"].items()))
+    data = cell.get("data")
+    # the data pin's level before each rising edge: what the toggle takes
+    data_points = [(0.0, (1 - state) * vdd)]
     if high:
         t0 = T_FIRST
         points = [(0.0, 0.0)] + pulse_pwl(vdd, t0, width, ramp, high=True)
@@ -39,18 +49,23 @@ def pulse_deck(bench, cell, slew, width, high, state, loads_pf):
         t_up = T_FIRST
         t0 = t_up + ramp + SETTLE
         points = [(0.0, 0.0), (t_up, 0.0), (t_up + ramp, vdd)]
+        t_d = t_up + ramp + DATA_LAG_NS
+        data_points += [(t_d, (1 - state) * vdd), (t_d + ramp, state * vdd)]
         points += pulse_pwl(vdd, t0, width, ramp, high=False)
         after_pulse = state
     t_a = points[-1][0] + SETTLE
     # then one full cycle, with the clock back at its resting level
     rest = points[-1][1]
     other = vdd - rest
-    t_b0 = t_a + 0.05
+    t_b0 = t_a + (DATA_LEAD_NS + ramp if data else 0.05)
+    data_points += [(t_a, after_pulse * vdd), (t_a + ramp, (1 - after_pulse) * vdd)]
     points += [(t_b0, rest), (t_b0 + ramp, other), (t_b0 + ramp + SETTLE, other),
                (t_b0 + 2 * ramp + SETTLE, rest)]
     t_b = points[-1][0] + SETTLE
-    lines = [f"vclk {clock} 0 {pwl(points)}",
-             f".ic v(xdut.{cell['state_net']})={state * vdd:g}"]
+    lines = [f"vclk {clock} 0 {pwl(points)}", state_ic(cell, state, vdd)]
+    lines += fixed_sources(vdd, cell.get("fixed", {}))
+    if data:
+        lines.append(f"v{data.lower()} {data.lower()} 0 {pwl(data_points)}")
     lines += [f"cload_{p.lower()} {p.lower()} 0 {c * 1e3:.6g}f" for p, c in loads_pf.items()]
     meas = [f".meas tran va find v({out.lower()}) at={t_a:.6g}n",
             f".meas tran vb find v({out.lower()}) at={t_b:.6g}n"]

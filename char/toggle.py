@@ -9,7 +9,7 @@ supply charge of a window is that edge's alone once the static current at
 the window's end is taken off.
 """
 
-from char.deck import edges_pwl, ramp_time
+from char.deck import edges_pwl, fixed_sources, ramp_time, state_ic
 from char.errors import CharError
 from char.spice import run_deck
 
@@ -39,7 +39,8 @@ def output_rises(function, edge):
 
 def toggle_deck(bench, cell, slew, load_pf, out):
     """Deck text and the measurement names for OUT of CELL (a dict of the
-    cell's settings: clock, state_net, outputs) at SLEW ns and LOAD_PF pF."""
+    cell's settings: clock, state_net, outputs; state_is and fixed, the
+    levels of its other inputs, where it has them) at SLEW ns and LOAD_PF pF."""
     vdd = bench.corner.vdd
     clock = cell["clock"].lower()
     p = out.lower()
@@ -49,7 +50,7 @@ def toggle_deck(bench, cell, slew, load_pf, out):
     starts = [T_FIRST + k * half for k in range(4)]
     lines = [f"vclk {clock} 0 {edges_pwl(vdd, 0, [(t, ramp) for t in starts])}",
              f"cload {p} 0 {load_pf * 1e3:.6g}f",
-             f".ic v(xdut.{cell['state_net']})=0"]
+             state_ic(cell, 0, vdd)] + fixed_sources(vdd, cell.get("fixed", {}))
     vh, vlo, vhi = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
     meas, names = [], []
     for k, t in enumerate(starts):

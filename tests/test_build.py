@@ -2,7 +2,11 @@
 determinism, and of the rule table's tie to PDK_ROOT in the Makefile.
 
 A1: `make build` in a fresh clone of HEAD rewrites no tracked file and leaves
-no untracked file outside the ignored build/ and .venv/.
+no untracked file outside the ignored build/ and .venv/. The clone builds
+every step, with the characterisation on a 2 by 2 grid
+(tests/cases/char/quick_grid.toml): this test judges which files the build
+writes, not the tables; the library's full grid costs about 40 minutes of
+ngspice runs (`make` in the checkout, docs/ci-times.md).
 Determinism: each generator named on the Makefile's CELLS line, run twice,
 writes byte-identical GDS (draw.py writes without timestamps).
 PDK_ROOT: after a build, `make build/rules.json PDK_ROOT=/nonexistent` reads
@@ -54,7 +58,8 @@ def test_build_in_fresh_clone_leaves_status_clean(tmp_path):
     clone = tmp_path / "clone"
     proc = run(["git", "clone", "--quiet", str(repo_root()), str(clone)], tmp_path, CLONE_TIMEOUT_S)
     assert proc.returncode == 0, f"git clone failed:\n{output(proc)}"
-    proc = run(["make", "-j4", "build", f"PY={sys.executable}"], clone, BUILD_TIMEOUT_S)
+    proc = run(["make", "-j4", "build", f"PY={sys.executable}",
+                "CHAR_GRID=tests/cases/char/quick_grid.toml"], clone, BUILD_TIMEOUT_S)
     assert proc.returncode == 0, f"make -j4 build failed in the clone:\n{output(proc)}"
     status = run(["git", "status", "--porcelain"], clone, 60)
     assert status.returncode == 0, f"git status failed:\n{output(status)}"

@@ -127,6 +127,31 @@ def test_bad_grid_fails(tmp_path, grid):
         read_settings(write_settings(tmp_path, grid))
 
 
+def test_grid_file_replaces_the_grid(tmp_path):
+    """--grid (tests/test_build.py's quick build): the file's [grid] replaces
+    the settings' own, and the cells stay."""
+    settings = write_settings(tmp_path, "slew_ns = [0.1, 0.2]\nload_pf = [0.001]\nwidth_slew_ns = [0.1]")
+    quick = REPO / "tests/cases/char/quick_grid.toml"
+    grid, cells = read_settings(settings, quick)
+    assert grid["slew_ns"] == [0.06, 0.4] and grid["load_pf"] == [0.005, 0.025] and list(cells) == ["x"]
+
+
+@pytest.mark.parametrize("text", ["[grid]\nslew_ns = [0.4, 0.06]\nload_pf = [0.005]\nwidth_slew_ns = [0.1]",
+                                  "[grid]\nslew_ns = [0.06\n", ""])
+def test_bad_grid_file_fails_naming_it(tmp_path, text):
+    settings = write_settings(tmp_path, "slew_ns = [0.1]\nload_pf = [0.001]\nwidth_slew_ns = [0.1]")
+    grid_file = tmp_path / "grid.toml"
+    grid_file.write_text(text)
+    with pytest.raises(CharError, match="grid.toml"):
+        read_settings(settings, grid_file)
+
+
+def test_missing_grid_file_fails(tmp_path):
+    settings = write_settings(tmp_path, "slew_ns = [0.1]\nload_pf = [0.001]\nwidth_slew_ns = [0.1]")
+    with pytest.raises(CharError, match="none.toml"):
+        read_settings(settings, tmp_path / "none.toml")
+
+
 def test_unknown_kind_fails(tmp_path):
     path = tmp_path / "cells.toml"
     path.write_text("[grid]\nslew_ns = [0.1]\nload_pf = [0.001]\nwidth_slew_ns = [0.1]\n"

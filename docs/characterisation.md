@@ -85,6 +85,139 @@ the [[fault]] keeper_deleted) the bit stopped high right after a toggle from
 check reports the fault caught by spec:hold_cnt_tspc. In scratch runs of the
 faulty cell, Z crossed vdd/2 after about 0.65 us at tt and 10 us at ss.
 
+## cnt_sh and col_tbuf (build order step 3)
+
+char/README.md says what each figure of the two cells is; here, why, and
+what it was checked against. char/ was extended while the two layouts were
+drawn: first on cnt_sh's schematic (cells/cnt_sh/cnt_sh.spice copied to a
+scratch folder, `--netlists`), then on copies of build/extracted/cnt_sh.spice
+(2026-12-20 05:28) and build/extracted/col_tbuf.spice (05:36) with their
+LEFs, the trial runs below (the disable and Z figures were the same on
+col_tbuf's extraction of 04:21 to 0.1 %). Their Liberty stayed in scratch
+folders, never in build/lib or lib/; the build's figures are those of
+`make` on the extracted netlists.
+
+### cnt_sh's function: a statetable
+
+Where LOAD moves against the protocol, the bit's clock rises while its data
+select moves. Scratch runs of 2026-12-20 on the schematic at tt (LOAD and
+LOADN ramped together in 83 ps, from each state and D):
+
+| LOAD | SCK, CI | Q before, D | Q after | what it did |
+|---|---|---|---|---|
+| rises | 1, 0 | 0, 0 | 1 | toggled |
+| rises | 1, 0 | 1, 1 | 1 | took D |
+| rises | 1, 0 | 0, 1 / 1, 0 | 1 / 0 | either |
+| falls | 0, 1 | 0, 0 / 1, 1 | 0 / 1 | took D |
+| falls | 0, 1 | 0, 1 / 1, 0 | 1 / 0 | either |
+
+So the outcome is a race, neither the toggle nor the load. signoff's logic
+check walks every move that `legal` allows, and its liberty check derives
+the arcs that the function needs from the same moves; `legal` is a set of
+input vectors and cannot say "SCK high while LOAD falls". With an ff group
+(clocked_on "(LOAD&SCK)|(!LOAD&CI)", next_state "(LOAD&D)|(!LOAD&IQN)") and
+legal = "LOAD ^ LOADN", a scratch run of signoff (kind models, the
+schematic, 2026-12-20) failed logic: "liberty/Q: 10 of 600 steps differ;
+first at step 43, after ... CI=0 SCK=1 D=1 LOAD=1 LOADN=0: 1.200 V ..., and
+the model says 0", and its liberty check listed arcs from LOAD to Q as
+missing ("LOAD rise with LOADN fall to Q rise, ..."), a failure in kind
+cells. char/ therefore writes a statetable whose rows give X on exactly
+those two moves; a move of LOAD that leaves the clock low, or high, holds
+the state, as the transistors do. With it the same scratch run passed
+logic (374 steps agree at tt and ss) and the liberty check listed no
+missing arc. LOADN is in the statetable as LOAD's complement in the rows
+that clock the bit.
+
+The Verilog model must give x on the same two moves: cells/cnt_sh/cnt_sh.v
+as it stands (its clock k = LOAD.SCK + LOADN.CI + SCK.CI, `state <= LOAD ?
+D : ~state`) failed the scratch logic run, "verilog/Q: 217 of 601 steps
+differ; first at step 11, after CI=0 SCK=0 D=0 LOAD=1 LOADN=0, then CI=1
+..., then CI=1 SCK=0 D=0 LOAD=0 LOADN=1: 0.000 V ..., and the model says 1";
+a model that sets its state to x there passed (374 steps; the steps after a
+break until the next load are not compared, as signoff notes).
+
+LOAD has no setup or hold: signoff's liberty check asks them only of an
+ff's data pins (next_state's pins that clocked_on does not name; with the
+ff above that was D alone) and of no pin of a statetable. D's setup and
+hold to SCK are characterised all the same.
+
+### Side states and step sizes
+
+- The pins a mode leaves alone (SCK and D in count mode, CI in shift mode)
+  moved no delay or slew by more than 0.03 ps (schematic, tt, slew 60 ps,
+  load 5 fF: CI to Q rise 169.49 ps at each of the four SCK, D levels; SCK
+  to QN fall 192.205 ps with CI low, 192.207 ps with CI high), so each mode
+  is measured at one side state (char/cells.toml).
+- Setup and hold tries with a largest step of 2 ps, 10 ps and 20 ps found
+  the same times to the bisection's resolution at four points (setup D
+  rising 63.54 ps at slews 10 and 10 ps; setup D falling 221.81 ps at 10
+  and 1000 ps; hold D rising 38.09 ps at 60 and 60 ps; hold D falling
+  -58.85 ps at 10 and 60 ps); char/setup_hold.py steps at most 10 ps.
+- An input edge that switches nothing draws about as much energy from VDD
+  on its rise as it gives back on its fall (SCK with D = Q = 1: -4.78 and
+  +4.80 fJ; CI in shift mode: -0.41 and +0.41 fJ; tt, 60 ps): the charge
+  that the edge couples onto nodes tied to VDD. The tables keep the signs;
+  signoff compares rise plus fall.
+
+- A mode change's energy hangs on whether the bit's clock moves (the two
+  clocks differ) and on whether the data select's output moves (D differs
+  from QN), and on the clock's level, which decides whether stage 1 follows
+  that move. Trial runs on the extracted netlist at tt, slew 10 ps, LOAD and
+  LOADN together, by the protocol (fJ from VDD):
+
+  | LOAD | SCK | CI | the clock | D, Q | energy |
+  |---|---|---|---|---|---|
+  | falls | 1 | 0 | moves | 0, 0 / 0, 1 / 1, 0 / 1, 1 | 17.18 / 10.28 / 11.64 / 11.56 |
+  | falls | 1 | 1 | stays high | 0, 0 / 0, 1 / 1, 0 / 1, 1 | 4.54 / 0.21 / -0.70 / 2.16 |
+  | rises | 0 | 1 | moves | 0, 0 / 0, 1 / 1, 0 / 1, 1 | 14.04 / 14.21 / 3.90 / 3.90 |
+  | rises | 0 | 0 | stays low | 0, 0 / 0, 1 / 1, 0 / 1, 1 | 6.26 / -0.19 / 0.22 / 2.78 |
+
+  char/ keeps the first of them apart (`when` SCK^CI, the clock moves, and
+  !(SCK^CI)) and measures each in state 0 with D low, where the data select
+  moves (the larger case). signoff's arcs check also moves LOAD with SCK at
+  the other level where that leaves the clock still; for a pair with the
+  clock still it drew 16.12 fJ at tt, close to the 10.09 + 6.26 fJ of a
+  trial run with SCK, CI, D and Q low and LOAD falling with SCK low, and it
+  passed the figures within its factor over the states it ran.
+
+### Against fresh ngspice runs
+
+The trial run on the extracted netlists (tt and ss, the full grid of
+char/cells.toml):
+
+1. signoff's checks in a scratch configuration of kind models on the same
+   netlists (legal = "LOAD ^ LOADN", start = {z = "vdd"} for cnt_sh, whose
+   Verilog there gives x on a protocol break): liberty 22 of 22, logic 12 of
+   12, arcs 158 of 158, which in kind models also takes one point between
+   grid points of each table. For example, cnt_sh at tt: setup of D falling
+   to SCK at slews 10 and 400 ps, table 285 ps, the cell works at 299.2 ps
+   and is disturbed at 199.5 ps; hold of D rising at 400 and 10 ps, table
+   210 ps, works at 220.5, disturbed at 147 ps; SCK's high pulse, table
+   160 ps, works at 168.1, disturbed at 112 ps; at ss, LOAD's energy where
+   the bit's clock moves, 13.59 fJ in the table (its half of the mode
+   change) against 24.71 fJ in ngspice for LOAD and LOADN together. signoff
+   does not simulate three_state_disable.
+2. char/grid_check.py: CI and SCK to Q and QN of cnt_sh, A and OE to Z of
+   col_tbuf, 600 values at grid-cell centres at each corner, none outside
+   5 % or 2 ps; the worst, col_tbuf OE to Z cell_rise at slew 0.7 ns, load
+   3.5 fF, tt: table 158.20 ps, ngspice 163.86 ps, 0.69 of the bar.
+3. tests/test_char_sh.py, each against a deck written apart from char/:
+   SCK to Q at slew 60 ps, load 5 fF, tt: 185.73 and 252.38 ps in the deck,
+   185.68 and 252.42 ps in the table; D's setup (D rising, both slews 60 ps,
+   tt): with the table's 93 ps the bit takes 1, with 65 ps it keeps 0; OE to
+   Z enabling at the same point: 78.31 and 124.92 ps in the deck, 78.33 and
+   124.99 ps in the table; Z's capacitance with the driver off: the two
+   output devices alone 1.333 fF, the extracted wiring on Z 0.922 fF,
+   together 2.256 fF against 2.255 fF (rise and fall) in the table.
+
+Earlier, the same checks on cnt_sh's schematic passed too (liberty 15 of 15,
+logic 8 of 8, arcs 112 of 112; grid check 800 values, no miss).
+
+The disable arc is ours to define (the kit's tables do not say how): the
+driving device's current, Z held at vdd/2, falls to 10 % of its on value;
+at tt, slew 60 ps, 98.5 ps for 0 to Z and 58.1 ps for 1 to Z (the extracted
+col_tbuf).
+
 ## Cost
 
 One `make` characterises tt and ss in one pool of ngspice runs, one
@@ -92,3 +225,16 @@ thread each: 144 table points, 32 pulse-width bisections of about ten runs
 each, two leakage runs, then 100 grid-check runs. On 8 cores: about 46 s
 and 12 s (the build of this issue); the pulse-width bisections are the
 longest jobs and start first.
+
+cnt_sh adds, per corner, 288 table points (CI and SCK to Q and QN, about
+1.2 s each), 64 setup and hold bisections and 32 pulse-width ones (about
+12 tries each, 0.45 s and 0.9 s a try), six pin-event and twelve
+mode-change runs and a 36 us leakage run (21 s); col_tbuf 144 table points,
+disable, capacitance and leakage runs. The trial runs on the extracted
+netlists took 1355 and 1508 s of CPU for both cells at tt and ss (11 min 46 s
+and 13 min 2 s on 2 workers while other runs shared the machine, so about 3
+min on 8), and their grid check 235 and 255 s (about 2 min on 2).
+That is more than the 5 minutes that architecture, section 10, gives the
+whole `make`; the setup and hold bisections (64 of about 12 tries of 0.45 s
+a corner, roughly half of cnt_sh's time) are where a smaller table or a
+coarser resolution would save most.

@@ -20,9 +20,9 @@ mean over the states.
 
 | corner | cell | area um^2 | clock to Q rise ps | clock to Q fall ps | energy per toggle fJ | leakage pW |
 |---|---|---|---|---|---|---|
-| tt | cnt_tspc | 36.29 | 303.0 | 221.6 | 30.4 | 383 |
+| tt | cnt_tspc | 52.62 | 303.0 | 221.6 | 30.4 | 383 |
 | tt | sg13g2_dfrbp_1 | 52.62 | 220.5 | 201.5 | 63.4 | 567 |
-| ss | cnt_tspc | 36.29 | 472.4 | 346.6 | 24.2 | 1486 |
+| ss | cnt_tspc | 52.62 | 472.4 | 346.6 | 24.2 | 1486 |
 | ss | sg13g2_dfrbp_1 | 52.62 | 333.2 | 308.3 | 47.6 | 2634 |
 
 cnt_tspc's Q comes through a small output inverter (0.30 um) from QN, which
@@ -33,4 +33,126 @@ drives the next bit's CI in a chain and rises sooner:
 
 cnt_tspc has no reset and no data input: it is the bare counter bit of
 tspc16 (architecture, section 1); sg13g2_dfrbp_1 as a toggle needs its Q_N
-wired to D. The counter bit with readout, cnt_sh, comes in build order step 3.
+wired to D. The counter bit with readout is cnt_sh, below.
+
+## cnt_sh beside the kit's sg13g2_dfrbp_1
+
+Figures from build/lib/slices_tt_1p20V_25C.lib, build/lib/slices_ss_1p08V_125C.lib
+(char/characterise.py at that corner on the netlist of `signoff extract`) and
+the kit's sg13g2_stdcell_typ_1p20V_25C.lib, sg13g2_stdcell_slow_1p08V_125C.lib.
+
+At input slew 60 ps and load 5 fF, as above. Count: cnt_sh with
+LOAD = 0, clocked by CI; the kit's flip-flop as a toggle (Q_N to D). Shift:
+cnt_sh with LOAD = 1, clocked by SCK; the kit's flip-flop taking D. Energy per
+cycle: the mean of Q's rise and fall energy from the clock plus the clock
+pin's falling-edge energy in the states that the cycle leaves (count: Q
+either way, D = !Q for the kit's; shift: D = Q). Setup and hold of D to the
+shift clock (the kit's: to CLK), the greater of D rising and falling, at
+60 ps on both pins. Leakage: cell_leakage_power, the mean over the states.
+
+| corner | cell | area um^2 | count: clock to Q rise ps | fall ps | energy fJ | shift: clock to Q rise ps | fall ps | energy fJ | setup ps | hold ps | leakage pW |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | cnt_sh | 52.62 | 184.6 | 250.8 | 38.3 | 185.7 | 252.4 | 30.4 | 142 | 55 | 416 |
+| tt | sg13g2_dfrbp_1 | 52.62 | 220.5 | 201.5 | 63.4 | 220.5 | 201.5 | 48.8 | 120 | -37 | 567 |
+| ss | cnt_sh | 52.62 | 282.6 | 389.9 | 30.6 | 284.2 | 392.1 | 24.2 | 200 | 80 | 2014 |
+| ss | sg13g2_dfrbp_1 | 52.62 | 333.2 | 308.3 | 47.6 | 333.2 | 308.3 | 39.5 | 197 | -51 | 2634 |
+
+sg13g2_dfrbp_1 has a reset (RESET_B) and one clock; cnt_sh has no reset, and
+its two clocks are picked by LOAD by the protocol below.
+
+## col_tbuf beside the kit's sg13g2_ebufn_2
+
+Figures from build/lib/slices_tt_1p20V_25C.lib, build/lib/slices_ss_1p08V_125C.lib
+(char/characterise.py at that corner on the netlist of `signoff extract`) and
+the kit's sg13g2_stdcell_typ_1p20V_25C.lib, sg13g2_stdcell_slow_1p08V_125C.lib.
+
+At input slew 60 ps and load 5 fF. Enable: OE rising (the kit's
+TE_B falling), Z from the rail opposite to A; rise and fall are Z's. Disable:
+0 to Z and 1 to Z (cell_rise and cell_fall of the three_state_disable arc;
+ours: the driving device's current down to 10 % of its value while on, with
+Z held at vdd/2). Energy per A toggle: the mean of Z's rise and fall energy
+from A. Z's capacitance: with the driver off (ours: charge over swing from
+outside, OE = 0). Leakage: cell_leakage_power, the mean over the states (ours
+with OE = 0: Z held at 0 and at vdd in turn).
+
+| corner | cell | area um^2 | A to Z rise ps | fall ps | enable rise ps | fall ps | disable 0-Z ps | 1-Z ps | energy fJ | Z cap fF | leakage pW |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | col_tbuf | 52.62 | 86.1 | 84.4 | 78.3 | 125.0 | 98.5 | 58.1 | 9.2 | 2.25 | 146 |
+| tt | sg13g2_ebufn_2 | 18.14 | 81.4 | 77.6 | 46.1 | 68.0 | 61.1 | 27.6 | 8.6 | 5.95 | 236 |
+| ss | col_tbuf | 52.62 | 128.1 | 123.7 | 113.9 | 189.0 | 144.3 | 75.9 | 7.5 | 2.34 | 944 |
+| ss | sg13g2_ebufn_2 | 18.14 | 118.8 | 107.5 | 68.4 | 96.1 | 86.6 | 40.1 | 4.8 | 5.62 | 932 |
+
+## cnt_sh's mode change
+
+LOAD picks the mode: with LOAD = 0 (LOADN = 1) cnt_sh counts, toggling on
+each rising CI; with LOAD = 1 (LOADN = 0) it shifts, taking D on each rising
+SCK. Its clock is CI or SCK through a pair of transmission gates that LOAD
+and LOADN switch. The protocol (architecture, section 1), kept by every
+bench:
+
+- SCK rests high (its level after an edge) while LOAD falls, and low (its
+  level before an edge) while LOAD rises;
+- LOADN is LOAD's complement, and may lag or lead it by up to 100 ps either
+  way: on their own column buses they arrive apart.
+
+Kept, the bit's clock moves from one source to the other without a rising
+edge, whatever CI and the stored word hold, and the word is kept: the mode
+change counts nothing and shifts nothing. Broken (LOAD rising while SCK is
+high and CI low, or falling while SCK is low and CI high), the clock rises as
+the data select moves, and the bit races between D and its own toggle: in
+schematic runs it took D in some cases and toggled in others
+(docs/characterisation.md), so the Liberty's statetable gives its state as X
+there, and a column read after such a change may read wrong. The runs below, of a 4-bit column on cnt_sh's
+schematic, show both.
+
+Generated by benches/mode_diagram.py; do not edit. Runs: benches/mode_sh4.sp (sha256 664415e916da) on the schematic cells/cnt_sh/cnt_sh.spice (sha256 30fa9aae804f) at tt (1.2 V), ngspice-45. Columns are 100 ps apart; _ below 20 % of vdd, ‾ above 80 %, - between; K0..K3 are the bits' selected clocks (inner nodes).
+
+### Protocol kept: SCK high as LOAD falls, low as LOAD rises
+
+word 0xA shifted in, LOADN +100 ps from LOAD's complement, CI0 held low, SCK high as LOAD falls at 8 ns, low as it rises at 11 ns. Read: 0xA before (b), 0xA in count mode (m), 0xA after (a); sh4_bit_errors = 0. Bits whose clock K rose within 500 ps of LOAD's fall: none; of its rise: none. Lowest K from 200 ps before LOAD falls to 600 ps after, bits 0 to 3: 0.00, 1.14, 0.00, 1.15 V.
+
+```
+ns     0         1         2         3         4         5         6         7         8         9         10        11        12        13
+       |         |         |         |         |         |         |         |         |         |         |         |         |         |
+LOAD   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+LOADN  __________________________________________________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________
+SCK    ________________/‾‾‾‾\_________/‾‾‾‾\_________/‾‾‾‾\_________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________________________________
+D      ___________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________________________________________________________________
+CI0    _______________________________________________________________________________________________________________________________________
+K0     ________________/‾‾‾‾\_________/‾‾‾‾\_________/‾‾‾‾\_________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________________________________________
+K1     ________________/‾‾‾‾\_________/‾‾‾‾\_________/‾‾‾‾\_________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________
+K2     ________________/‾‾‾‾\_________/‾‾‾‾\_________/‾‾‾‾\_________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________________________________________
+K3     ________________/‾‾‾‾\_________/‾‾‾‾\_________/‾‾‾‾\_________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________
+Q0     _________________-‾‾‾‾‾‾‾‾‾‾‾‾‾‾-______________-‾‾‾‾‾‾‾‾‾‾‾‾‾‾-________________________________________________________________________
+Q1     ________________________________-‾‾‾‾‾‾‾‾‾‾‾‾‾‾-______________-‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+Q2     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾-_____________________________-‾‾‾‾‾‾‾‾‾‾‾‾‾‾-________________________________________________________________________
+Q3     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾-_____________________________-‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+reads                                                                             b                             m                        a
+```
+
+### Protocol broken: SCK low as LOAD falls (not allowed)
+
+word 0xA shifted in, LOADN +0 ps from LOAD's complement, CI0 held low, SCK low as LOAD falls at 8 ns, low as it rises at 11 ns. Read: 0xA before (b), 0x4 in count mode (m), 0x4 after (a); sh4_bit_errors = 3. Bits whose clock K rose within 500 ps of LOAD's fall: 1, 2, 3; of its rise: none. Lowest K from 200 ps before LOAD falls to 600 ps after, bits 0 to 3: -0.01, -0.01, -0.03, -0.01 V.
+
+```
+ns     0         1         2         3         4         5         6         7         8         9         10        11        12        13
+       |         |         |         |         |         |         |         |         |         |         |         |         |         |
+LOAD   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+LOADN  _________________________________________________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________
+SCK    ________________/‾‾‾‾\_________/‾‾‾‾\_________/‾‾‾‾\_________/‾‾‾‾\____________________________________________________________________
+D      ___________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________________________________________________________________
+CI0    _______________________________________________________________________________________________________________________________________
+K0     ________________/‾‾‾‾\_________/‾‾‾‾\_________/‾‾‾‾\_________/‾‾‾‾\____________________________________________________________________
+K1     ________________/‾‾‾‾\_________/‾‾‾‾\_________/‾‾‾‾\_________/‾‾‾‾\______________-‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________
+K2     ________________/‾‾‾‾\_________/‾‾‾‾\_________/‾‾‾‾\_________/‾‾‾‾\_________________-‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________
+K3     ________________/‾‾‾‾\_________/‾‾‾‾\_________/‾‾‾‾\_________/‾‾‾‾\______________-‾‾‾‾\________________________________________________
+Q0     _________________-‾‾‾‾‾‾‾‾‾‾‾‾‾‾-______________-‾‾‾‾‾‾‾‾‾‾‾‾‾‾-________________________________________________________________________
+Q1     ________________________________-‾‾‾‾‾‾‾‾‾‾‾‾‾‾-______________-‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________________________________________
+Q2     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾-_____________________________-‾‾‾‾‾‾‾‾‾‾‾‾‾‾-______________________-‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+Q3     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾-_____________________________-‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________________________________________
+reads                                                                             b                             m                        a
+```
+
+From 0x0: word 0x0 shifted in, LOADN +0 ps from LOAD's complement, CI0 held low, SCK low as LOAD falls at 8 ns, low as it rises at 11 ns. Read: 0x0 before (b), 0x0 in count mode (m), 0x0 after (a); sh4_bit_errors = 0. Bits whose clock K rose within 500 ps of LOAD's fall: 1, 2, 3; of its rise: none. Lowest K from 200 ps before LOAD falls to 600 ps after, bits 0 to 3: -0.01, -0.01, -0.01, -0.01 V.
+
+So, with SCK low as LOAD falls, each bit whose CI is high sees its clock K rise and takes the D it sees then (Q of the bit below) rather than its own QN, and a bit that so falls from 1 to 0 clocks the bit above it in count mode. From 0x0 the word read back 0x0, although bits 1, 2, 3 were clocked.
