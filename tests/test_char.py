@@ -133,7 +133,7 @@ def test_grid_file_replaces_the_grid(tmp_path):
     settings = write_settings(tmp_path, "slew_ns = [0.1, 0.2]\nload_pf = [0.001]\nwidth_slew_ns = [0.1]")
     quick = REPO / "tests/cases/char/quick_grid.toml"
     grid, cells = read_settings(settings, quick)
-    assert grid["slew_ns"] == [0.06, 0.4] and grid["load_pf"] == [0.005, 0.025] and list(cells) == ["x"]
+    assert grid["slew_ns"] == [0.06, 0.15] and grid["load_pf"] == [0.005, 0.012] and list(cells) == ["x"]
 
 
 @pytest.mark.parametrize("text", ["[grid]\nslew_ns = [0.4, 0.06]\nload_pf = [0.005]\nwidth_slew_ns = [0.1]",

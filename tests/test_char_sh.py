@@ -10,6 +10,12 @@ of each new kind against a second simulation or a hand calculation:
   setup before SCK, and keeps its old value 30 % short of it;
 - col_tbuf's OE-to-Z enable delays at slew 60 ps, load 5 fF, tt, against
   tests/cases/char/oe_to_z_tt.sp;
+- col_tbuf's OE-to-Z disable delays and turn-off times (three_state_disable,
+  which signoff does not simulate) at OE slews 60 and 150 ps, tt, against
+  tests/cases/char/oe_disable_tt.sp;
+- col_tbuf's OE energies (Z's internal_power from OE and OE's own, which
+  signoff does not simulate) at slew 60 ps, load 5 fF, tt, against
+  tests/cases/char/oe_energy_tt.sp;
 - col_tbuf's Z capacitance with the driver off against a hand sum: the
   drain junction and gate overlap capacitance of its two output devices
   (tests/cases/char/z_off_devices_tt.sp, those two devices alone) plus the
@@ -537,3 +543,74 @@ def test_z_off_capacitance_by_hand(tmp_path):
         hand_ff = abs(q) / 1.2 * 1e15 + wire
         cap_ff = float(pin.attrs[f"{edge}_capacitance"]) * 1e3
         assert abs(cap_ff - hand_ff) <= 0.1 * hand_ff, (edge, cap_ff, hand_ff, wire)
+
+
+def test_oe_to_z_disable_against_a_separate_deck(tmp_path):
+    """three_state_disable, which signoff's arcs check does not simulate:
+    the deck's delays (OE's 50 % point to the driving current's 10 % point,
+    Z held at vdd/2) and turn-off times (that current's 90 % to 10 %) at OE
+    slews 60 and 150 ps, each within 5 % or 2 ps of the table (any load: the
+    rows repeat over the loads). cell_rise is 0 to Z (A low, the NMOS
+    drives), cell_fall 1 to Z (A high, the PMOS). The two delays differ by
+    about 40 ps at both slews, and the two turn-off times by about 26 ps at
+    150 ps, so a swapped pair fails; at 60 ps the turn-off times differ by
+    only 2 ps, inside the bar."""
+    r, log = run_case(tmp_path, "oe_disable_tt.sp", MODELS=MODELS, NETLIST=TB_NETLIST)
+    names = [f"{k}_{a}{s}" for k in ("dis", "off", "i_end", "ion") for a in ("lo", "hi") for s in (60, 150)]
+    assert all(n in r for n in names), log[-2000:]
+    for s in (60, 150):
+        # the NMOS sinks Z's current (negative into the source), the PMOS gives it;
+        # each is off at the end (under 5 % of its on value, as char/tbuf.py asks)
+        assert r[f"ion_lo{s}"] < -50e-6 and r[f"ion_hi{s}"] > 50e-6, r
+        for a in ("lo", "hi"):
+            assert abs(r[f"i_end_{a}{s}"]) < 0.05 * abs(r[f"ion_{a}{s}"]), (a, s, r)
+    lib = liberty_read.read(TT_LIB)
+    for s in (60, 150):
+        for table, name in (("cell_rise", "dis_lo"), ("cell_fall", "dis_hi"),
+                            ("rise_transition", "off_lo"), ("fall_transition", "off_hi")):
+            table_ns = arc_value(lib, "col_tbuf", "Z", "OE", "three_state_disable", table, slew=s / 1000)
+            deck_ns = r[f"{name}{s}"] * 1e9
+            assert grid_check.within(table_ns, deck_ns), (table, s, table_ns, deck_ns)
+        assert abs(r[f"dis_lo{s}"] - r[f"dis_hi{s}"]) > 0.2 * r[f"dis_hi{s}"]
+    assert abs(r["off_lo150"] - r["off_hi150"]) > 0.2 * r["off_lo150"]
+
+
+def test_oe_energy_against_a_separate_deck(tmp_path):
+    """OE's energy, which signoff's arcs check does not simulate (no input
+    sequence it allows shows it), at slew 60 ps, 5 fF on Z, tt: the supply's
+    energy over each OE edge less the static current at the window's end
+    over the window, and less the load's C V^2 where Z rises. OE's rise is
+    in Z's internal_power from OE (rise_power: A high, Z rises; fall_power:
+    A low, Z falls), so OE's own rise_power is 0; OE's own fall_power is
+    the disable, the mean over A (Z floats; char/ runs it at the least
+    load, 0.5 fF; the pin table has no load). Each within 10 % of the deck:
+    Z's rise and fall from OE differ by a factor 1.7 and the C V^2 is 7.2 fJ
+    beside 4.5 fJ, so a swapped edge or a load's charge left in fails."""
+    r, log = run_case(tmp_path, "oe_energy_tt.sp", MODELS=MODELS, NETLIST=TB_NETLIST)
+    names = [f"{k}_{e}_{c}" for k in ("q", "i", "z") for e in ("en", "dis") for c in ("up", "down")]
+    assert all(n in r for n in names), log[-2000:]
+    vdd, window, load = 1.2, 4e-9, 5e-15
+    assert r["z_en_up"] > 0.9 * vdd and r["z_en_down"] < 0.1 * vdd, r          # enabled: Z = A
+    assert r["z_dis_up"] > 0.5 * vdd and r["z_dis_down"] < 0.5 * vdd, r        # disabled: Z floats there
+
+    def fj(edge, copy):
+        return -vdd * (r[f"q_{edge}_{copy}"] - r[f"i_{edge}_{copy}"] * window) * 1e15
+
+    deck = {"rise": fj("en", "up") - load * vdd * vdd * 1e15, "fall": fj("en", "down"),
+            "disable": (fj("dis", "up") + fj("dis", "down")) / 2}
+    cell = liberty_read.read(TT_LIB).one("cell", "col_tbuf")
+    from_oe = [p for p in cell.one("pin", "Z").find("internal_power") if p.attrs.get("related_pin") == "OE"]
+    assert len(from_oe) == 1, from_oe
+    table = {}
+    for edge in ("rise", "fall"):
+        t = from_oe[0].one(f"{edge}_power")
+        i = liberty_read.numbers(t.attrs["index_1"]).index(0.06)
+        j = liberty_read.numbers(t.attrs["index_2"]).index(0.005)
+        table[edge] = liberty_read.table_value(t, i, j) * 1e3
+    own = cell.one("pin", "OE").find("internal_power")
+    assert len(own) == 1 and "when" not in own[0].attrs, own
+    i = liberty_read.numbers(own[0].one("fall_power").attrs["index_1"]).index(0.06)
+    table["disable"] = liberty_read.table_value(own[0].one("fall_power"), i) * 1e3
+    assert liberty_read.table_value(own[0].one("rise_power"), i) == 0.0     # in Z's rise and fall
+    for key in ("rise", "fall", "disable"):
+        assert abs(table[key] - deck[key]) <= 0.1 * deck[key], (key, table, deck)
