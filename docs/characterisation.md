@@ -196,7 +196,7 @@ char/cells.toml):
    160 ps, works at 168.1, disturbed at 112 ps; at ss, LOAD's energy where
    the bit's clock moves, 13.59 fJ in the table (its half of the mode
    change) against 24.71 fJ in ngspice for LOAD and LOADN together. signoff
-   does not simulate three_state_disable.
+   does not simulate three_state_disable, nor OE's energy (item 4).
 2. char/grid_check.py: CI and SCK to Q and QN of cnt_sh, A and OE to Z of
    col_tbuf, 600 values at grid-cell centres at each corner, none outside
    5 % or 2 ps; the worst, col_tbuf OE to Z cell_rise at slew 0.7 ns, load
@@ -209,6 +209,20 @@ char/cells.toml):
    124.99 ps in the table; Z's capacitance with the driver off: the two
    output devices alone 1.333 fF, the extracted wiring on Z 0.922 fF,
    together 2.256 fF against 2.255 fF (rise and fall) in the table.
+4. What signoff leaves out, each against a deck written apart from char/
+   (tests/test_char_sh.py, tt, the Liberty of `make` in the checkout, run
+   of 2026-12-20): the disable arc (tests/cases/char/oe_disable_tt.sp, its
+   own sources and thresholds) at OE slew 60 ps, 98.34 and 58.13 ps for 0
+   to Z and 1 to Z against 98.46 and 58.08 ps in the table, and at 150 ps
+   131.61 and 87.70 against 131.76 and 87.76 ps, with the transitions within
+   0.5 ps; OE's energy (tests/cases/char/oe_energy_tt.sp, 5 fF on Z): Z's
+   rise and fall energy from OE 4.513 and 7.820 fJ against 4.500 and
+   7.809 fJ, OE's own fall (the disable, mean over A) 8.979 against 8.898 fJ.
+   At OE slew 10 ps the disable transition reads 69.3 ps (30.0 ps at 25 ps):
+   there the current's 90 % point falls at the end of OE's 17 ps ramp, so
+   that entry holds OE's edge coupling into the predrivers more than the
+   device turning off (a scratch run of the separate deck, 69.1 ps, agrees
+   with the table; the definition is unchanged).
 
 Earlier, the same checks on cnt_sh's schematic passed too (liberty 15 of 15,
 logic 8 of 8, arcs 112 of 112; grid check 800 values, no miss).
