@@ -11,8 +11,9 @@ klayout.db placement and routing elsewhere.
 |---|---|---|
 | tap_slice | none (frame plus ntap1 and ptap1 areas drawn by the generator) | no transistor |
 | fill_slice | none (frame only) | no transistor |
-| cnt_tspc | own: layout/draw.py (rows, gates, contacts) and layout/route.py (maze routing on Metal1 and Metal2) | lclayout 0.0.18 failed both conditions in the probe below |
+| cnt_tspc | own: layout/draw.py (rows, gates, contacts) and layout/route.py (maze routing on Metal1 and Metal2); drawn in 20 sites, moved right with CI_IN at the column pitch (cells/cnt_tspc/README.md) | lclayout 0.0.18 failed both conditions in the probe below |
 | cnt_sh | own: layout/draw.py (rows, gates, contacts); wiring drawn net by net in cells/cnt_sh/cnt_sh.py (wires()), layout/route.py only for the fills; Metal3 pins by layout/upper.py | lclayout not probed on it (its keepers are 0.50 and 1.00 um long, as cnt_tspc's); layout/route.py's maze router found no routing at 25 to 29 sites in the runs made while it was drawn (cells/cnt_sh/README.md) |
+| col_tbuf | own: layout/draw.py, layout/route.py; OE and Z on Metal3 by layout/upper.py | lclayout not probed on it; the probe's general findings below (pins not fixed, no free Metal2 track, builds differ) apply |
 
 ## The lclayout probe (cnt_tspc, 2026-12-19)
 
