@@ -69,4 +69,21 @@ small areas.
   52.618 um^2, wiring 22.8 fF. `signoff extract` of the same config wrote
   build/extracted/cnt_sh.spice.
 - Two builds byte-identical (cmp; tests/test_cnt_sh_layout.py).
-- Not run here: logic, liberty, arcs, the circuit benches, characterisation.
+- `signoff run signoff/slices.toml` in the checkout (2026-12-20, after the
+  characterisation): drc, lvs, pex, lef, abutment, original, logic,
+  liberty, arcs, rebuilt, goals and faults pass with cnt_sh in the library;
+  the goal cnt_sh.area_um2 (at most 52.62) passes at 52.618.
+- Views: lib/slices_tt_1p20V_25C.lib and lib/slices_ss_1p08V_125C.lib
+  (char/, kind "shift": a statetable that gives X where the mode-change
+  protocol is broken, CI and SCK to Q and QN, D's setup and hold to SCK,
+  pulse widths, pin capacitances, leakage, energy); verilog/cnt_sh.v (the
+  function with specify delays). docs/datasheet.md sets it beside the kit's
+  sg13g2_dfrbp_1 and gives the protocol with a timing diagram.
+- Circuit benches on the extracted netlist, at tt and ss: the row
+  mode_change_sh4 (benches/mode_sh4.sp: a 4-bit column, words 0x0, 0x7 and
+  0xA, LOADN -100, 0 and +100 ps from LOAD's complement, CI0 low and high,
+  36 runs, no bit wrong) and hold_cnt_sh (benches/hold_sh.sp: CI or SCK
+  stopped at either level for 1 ms at 125 C, from either state, no bit
+  lost), in the same sign-off run.
+- The fault load_data_swap (tests/faults/load_data_swap.patch): LOAD and D
+  swapped in the pin table; signoff's lvs of cnt_sh fails with it.
