@@ -202,6 +202,12 @@ OE and Z pins inside the cell (0.58 fF with Z on x = 5.52 um, where it gave
 - The other way round: every Z edge puts 3.51 fF x VDD (4.2 fC at 1.20 V)
   into NBIAS in each column. Whether the pump's reservoir takes that is for
   the NBIAS blocks' benches (architecture, section 8); not run here.
-- Liberty: the checkout now holds a three-state kind for col_tbuf
-  (char/tbuf.py, `kind = "tbuf"` in char/cells.toml), not yet committed;
-  this README's runs did not use it.
+- Views: lib/slices_tt_1p20V_25C.lib and lib/slices_ss_1p08V_125C.lib
+  (char/tbuf.py, `kind = "tbuf"`: Z's three-state function, A to Z, OE to Z
+  enable and disable, Z's capacitance with the driver off, leakage,
+  energy); verilog/col_tbuf.v. docs/datasheet.md sets it beside the kit's
+  sg13g2_ebufn_2 (its load there is the table point, 5 fF, not the bus).
+  In the sign-off run of 2026-12-20 in the checkout, logic, liberty and
+  arcs pass for it; signoff does not simulate the disable arc or OE's
+  energy, which tests/test_char_sh.py compares with separate decks
+  (docs/characterisation.md).
