@@ -21,9 +21,9 @@ The router still fills the notches and small areas of each net (finish).
 """
 import sys
 
-from layout.draw import ROUTE_GRID, draw_row, place_columns, snap_out
+from layout.draw import draw_row, place_columns, snap_out
 from layout.errors import LayoutError, exit_on_error
-from layout.frame import Frame
+from layout.core import Core, on_route_grid
 from layout.route import Router
 from layout.upper import metal3_pin, via2_pads
 
@@ -138,28 +138,12 @@ def wires(ci_out, ci_in):
     }
 
 
-def on_route_grid(v):
-    return round(round(v / ROUTE_GRID) * ROUTE_GRID, 6)
-
-
-class ShLayout:
+class ShLayout(Core):
     """cnt_sh being drawn: the frame and the router that holds its shapes."""
 
     def __init__(self, tpl=None):
         """TPL: a template dict (default: tech/slice_template.toml)."""
-        self.frame = Frame("cnt_sh", tpl=tpl)
-        self.frame.draw()
-        kit = self.frame.kit
-        self.cv = self.frame.cv
-        # Rule values used below (um), each bound once.
-        self.gate_extension = kit.rule("Gat.c")      # GatPoly past Activ
-        self.cont_size = kit.rule("Cnt.a")           # Cont side
-        self.poly_around_cont = kit.rule("Cnt.d")    # GatPoly enclosure of Cont
-        self.metal1_endcap = kit.rule("M1.c1")       # Metal1 past Cont at its ends
-        self.half_activ_space = kit.rule("Act.b") / 2  # keeps the core abuttable
-        rails = self.frame.tpl["rails"]
-        self.vss_rail_top = rails["vss_y"] + rails["height"] / 2
-        self.vdd_rail_bottom = rails["vdd_y"] - rails["height"] / 2
+        super().__init__("cnt_sh", tpl)
 
     # -- step 1: rows ----------------------------------------------------------
     def place_rows(self):
@@ -195,22 +179,7 @@ class ShLayout:
         self.router = Router(self.cv, frame.w, frame.h,
                              tracks={x: pin_owner.get(track)
                                      for track, x in tpl["tracks"]["Metal2"].items()})
-        rail_h = tpl["rails"]["height"]
-        self.router.add("Metal1", "VSS", (0, self.vss_rail_top - rail_h, frame.w, self.vss_rail_top))
-        self.router.add("Metal1", "VDD", (0, self.vdd_rail_bottom, frame.w, self.vdd_rail_bottom + rail_h))
-
-    def gate_contact(self, net, cx, cy, line_x1, line_x2):
-        """A Cont on a GatPoly pad centred at (cx, cy), the pad joined to the
-        gate line from line_x1 to line_x2, and its Metal1."""
-        pad_half = self.cont_size / 2 + self.poly_around_cont
-        half = self.cont_size / 2
-        self.cv.box("GatPoly", min(line_x1, cx - pad_half), cy - pad_half,
-                    max(line_x2, cx + pad_half), cy + pad_half)
-        self.cv.box("Cont", cx - half, cy - half, cx + half, cy + half)
-        metal1 = snap_out((cx - half, cy - half - self.metal1_endcap,
-                           cx + half, cy + half + self.metal1_endcap))
-        self.cv.box("Metal1", *metal1)
-        self.router.add("Metal1", net, metal1)
+        self.add_rails()
 
     # -- step 2: gate lines ------------------------------------------------------
     def gate_lines(self):
@@ -261,7 +230,7 @@ class ShLayout:
                 pnet, dx, cy = PADS[line]
                 if pnet != net:
                     raise LayoutError(f"cnt_sh: contact of line {line} says {pnet}, its gates are {net}")
-                self.gate_contact(net, on_route_grid((x1 + x2) / 2 + dx), cy, x1, x2)
+                self.gate_contact(net, on_route_grid((x1 + x2) / 2 + dx), cy, x1, x2, routed=False)
 
     # -- step 3: bars ---------------------------------------------------------------
     def draw_bridges(self):
@@ -278,11 +247,11 @@ class ShLayout:
             bars.setdefault(net, []).append((x1, x2, y))
             if dx is not None:
                 cx = on_route_grid(self.lines[lines[0]][2] + dx)
-                self.gate_contact(net, cx, y, cx, cx)
+                self.gate_contact(net, cx, y, cx, cx, routed=False)
         for net, x, y in BAR_CONTACTS:
             if not any(x1 <= x <= x2 and abs(y - yb) < 1e-9 for x1, x2, yb in bars.get(net, [])):
                 raise LayoutError(f"cnt_sh: contact ({x}, {y}) of {net} is on none of its bars")
-            self.gate_contact(net, x, y, x, x)
+            self.gate_contact(net, x, y, x, x, routed=False)
 
     # -- step 4: contacts ------------------------------------------------------
     def draw_contacts(self):

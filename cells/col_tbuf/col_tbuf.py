@@ -19,9 +19,9 @@ main() writes it.
 """
 import sys
 
-from layout.draw import ROUTE_GRID, draw_row, place_columns, snap_out
+from layout.draw import ROUTE_GRID, draw_row, place_columns
 from layout.errors import exit_on_error
-from layout.frame import Frame
+from layout.core import SplitColumnCore, on_route_grid
 from layout.route import Router
 from layout.template import setback
 from layout.upper import metal3_pin
@@ -74,29 +74,14 @@ ROUTE_ORDER = ["OEN", "PG", "NG", "A", "OE", "Z"]
 LANES = {"A": 1.80, "OE": 2.20, "PG": 2.60, "NG": 1.20, "OEN": 0.80, "Z": 3.00}
 
 
-def on_route_grid(v):
-    return round(round(v / ROUTE_GRID) * ROUTE_GRID, 6)
-
-
-class TbufLayout:
+class TbufLayout(SplitColumnCore):
     """col_tbuf being drawn: the frame, the router and each net's terminals."""
+
+    PMOS, NMOS, SPLIT, PADS, BRIDGES = PMOS, NMOS, SPLIT, PADS, BRIDGES
 
     def __init__(self, tpl=None):
         """TPL: a slice template dict (default: tech/slice_template.toml)."""
-        self.frame = Frame("col_tbuf", tpl=tpl)
-        self.frame.draw()
-        kit = self.frame.kit
-        self.cv = self.frame.cv
-        # Rule values used below (um), each bound once.
-        self.gate_extension = kit.rule("Gat.c")      # GatPoly past Activ
-        self.cont_size = kit.rule("Cnt.a")           # Cont side
-        self.poly_around_cont = kit.rule("Cnt.d")    # GatPoly enclosure of Cont
-        self.metal1_endcap = kit.rule("M1.c1")       # Metal1 past Cont at its ends
-        self.half_activ_space = kit.rule("Act.b") / 2  # keeps the core abuttable
-        rails = self.frame.tpl["rails"]
-        self.vss_rail_top = rails["vss_y"] + rails["height"] / 2
-        self.vdd_rail_bottom = rails["vdd_y"] - rails["height"] / 2
-        self.terminals = {}    # net -> [(layer, box um)]
+        super().__init__("col_tbuf", tpl)
 
     # -- step 1: rows ----------------------------------------------------------
     def first_via_x(self):
@@ -150,61 +135,9 @@ class TbufLayout:
         self.router = Router(self.cv, frame.w, frame.h,
                              tracks={x: ("A" if track == A_PIN[0] else None)
                                      for track, x in tpl["tracks"]["Metal2"].items()})
-        rail_h = tpl["rails"]["height"]
-        self.router.add("Metal1", "VSS", (0, self.vss_rail_top - rail_h, frame.w, self.vss_rail_top))
-        self.router.add("Metal1", "VDD", (0, self.vdd_rail_bottom, frame.w, self.vdd_rail_bottom + rail_h))
+        self.add_rails()
 
-    def terminal(self, net, layer, box):
-        self.terminals.setdefault(net, []).append((layer, box))
-        self.router.add(layer, net, box)
-
-    def gate_contact(self, net, cx, cy, line_x1, line_x2):
-        """A Cont on a GatPoly pad centred at (cx, cy), the pad joined to the
-        gate line from line_x1 to line_x2, and its Metal1, a terminal of NET."""
-        pad_half = self.cont_size / 2 + self.poly_around_cont
-        half = self.cont_size / 2
-        self.cv.box("GatPoly", min(line_x1, cx - pad_half), cy - pad_half,
-                    max(line_x2, cx + pad_half), cy + pad_half)
-        self.cv.box("Cont", cx - half, cy - half, cx + half, cy + half)
-        metal1 = snap_out((cx - half, cy - half - self.metal1_endcap,
-                           cx + half, cy + half + self.metal1_endcap))
-        self.cv.box("Metal1", *metal1)
-        self.terminal(net, "Metal1", metal1)
-        self.router.keep_landing(net, cx, cy)
-
-    # -- step 2: gate lines ------------------------------------------------------
-    def gate_lengths(self):
-        """{column: L um}; the split column's NMOS half as SPLIT + 'n'."""
-        return {item[1] + ("n" if (item[1] == SPLIT and row is NMOS) else ""): item[4]
-                for row in (PMOS, NMOS) for item in row if item[0] == "g"}
-
-    def draw_gate_lines(self):
-        """One GatPoly line per column from Gat.c below its lowest channel to
-        Gat.c above its highest, or on to its pad; the split column as two."""
-        channels = {}
-        for row, row_channels in ((NMOS, self.n_channels), (PMOS, self.p_channels)):
-            for item in row:
-                if item[0] == "g":
-                    channels.setdefault(item[1], []).append(row_channels[item[2]])
-        length = self.gate_lengths()
-        pad_half = self.cont_size / 2 + self.poly_around_cont
-        for col, col_channels in channels.items():
-            x1 = self.column_x[col]
-            if col == SPLIT:
-                self.draw_split_line(x1, length, pad_half)
-                continue
-            y1 = round(min(c[1] for c in col_channels) - self.gate_extension, 6)
-            y2 = round(max(c[3] for c in col_channels) + self.gate_extension, 6)
-            x2 = round(x1 + length[col], 6)
-            if col in PADS:
-                net, dx, cy = PADS[col]
-                y1 = min(y1, cy - pad_half)
-                y2 = max(y2, cy + pad_half)
-                self.cv.box("GatPoly", x1, y1, x2, y2)
-                self.gate_contact(net, on_route_grid(x1 + length[col] / 2 + dx), cy, x1, x2)
-            else:
-                self.cv.box("GatPoly", x1, y1, x2, y2)
-
+    # -- step 2: gate lines (layout/core.py) and the split column ----------------
     def draw_split_line(self, x1, length, pad_half):
         """NO (NG) from below its channel up to its pad; PO (PG) from its pad
         up past its channel."""
@@ -218,39 +151,7 @@ class TbufLayout:
                 self.cv.box("GatPoly", x1, channel[1] - self.gate_extension, x2, cy + pad_half)
             self.gate_contact(net, on_route_grid(x1 + dx + length[key] / 2), cy, x1, x2)
 
-    # -- step 3: bridge -----------------------------------------------------------
-    def draw_bridges(self):
-        """A GatPoly bar across two gate lines with one gate contact on it."""
-        length = self.gate_lengths()
-        pad_half = self.cont_size / 2 + self.poly_around_cont
-        for net, first, last, y, dx in BRIDGES:
-            x1 = round(self.column_x[first], 6)
-            x2 = round(self.column_x[last] + length[last], 6)
-            self.cv.box("GatPoly", x1, y - pad_half, x2, y + pad_half)
-            cx = on_route_grid(self.column_x[first] + length[first] + dx)
-            self.gate_contact(net, cx, y, cx, cx)
-
-    # -- step 4: contacts ------------------------------------------------------
-    def draw_contacts(self):
-        """Metal1 over each source and drain Cont column: a supply's runs into
-        its rail, a signal's becomes a terminal of the router."""
-        for conts in (self.p_conts, self.n_conts):
-            for net, xc, y1, y2 in conts:
-                half = self.cont_size / 2
-                metal1 = snap_out((xc - half, y1 - self.metal1_endcap,
-                                   xc + half, y2 + self.metal1_endcap))
-                if net == "VDD":
-                    metal1 = (metal1[0], metal1[1], metal1[2], self.vdd_rail_bottom + 0.01)
-                    self.cv.box("Metal1", *metal1)
-                    self.router.add("Metal1", "VDD", metal1)
-                elif net == "VSS":
-                    metal1 = (metal1[0], self.vss_rail_top - 0.01, metal1[2], metal1[3])
-                    self.cv.box("Metal1", *metal1)
-                    self.router.add("Metal1", "VSS", metal1)
-                else:
-                    self.cv.box("Metal1", *metal1)
-                    self.terminal(net, "Metal1", metal1)
-                    self.router.keep_landing(net, xc, on_route_grid((metal1[1] + metal1[3]) / 2))
+    # steps 3 and 4, bridges and contacts: layout/core.py (SplitColumnCore)
 
     # -- step 5: pins ----------------------------------------------------------
     def draw_pins(self):

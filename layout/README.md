@@ -41,7 +41,7 @@ probe's scripts were not kept in the repository.
 
 ## The own core of cnt_tspc
 
-layout/ is a package (layout.template, layout.kit, layout.frame, layout.draw,
+layout/ is a package (layout.template, layout.kit, layout.frame, layout.core, layout.draw,
 layout.route, layout.lef); its code raises LayoutError, and each command's
 main turns that into exit 1 with the message.
 
