@@ -18,7 +18,7 @@ in pyproject.toml); pip prints each package as it comes, about a minute in
 all. Then the rule table, the five slices and their LEF views are built,
 `signoff extract` writes the netlists that char/ characterises with ngspice
 at tt and ss into Liberty, and the Verilog models and the datasheet follow
-(about a minute and a half on 8 cores); `signoff run signoff/slices.toml`
+(about six minutes on 8 cores, most of it characterisation; docs/ci-times.md); `signoff run signoff/slices.toml`
 judges them (a few minutes, most of it the faults). `bash .ci/run` does what CI does: it installs what the
 machine lacks (Debian packages too), then `make build`, `make test` and
 `signoff run`, printing each step's minutes.

@@ -29,10 +29,11 @@ minutes on 8 cores.
 - make test, 3.9 of 2 minutes: tests/test_build.py's fresh-clone build
   (about 1.9 minutes, on a 2 by 2 characterisation grid,
   tests/cases/char/quick_grid.toml; with the library's 6 by 6 grid it
-  would take about as long as `make`), the second simulations of
-  tests/test_char_sh.py and tests/test_col_tbuf.py's schematic runs at tt
-  and ss (about 26 s), and tests/test_mode_sh4.py's runs of the mode-change
-  and hold decks (about 28 s).
+  would take about as long as `make`), tests/test_char_sh.py (about 23 s,
+  its second simulations most of it), tests/test_col_tbuf.py's schematic
+  runs at tt and ss (about 26 s) and tests/test_mode_sh4.py's runs of the
+  mode-change and hold decks (about 28 s), each from runs of 2026-12-20 in
+  the checkout.
 
 On a machine with 2 cores, about four times slower, 12.3 minutes would
 become about 45, past the bound of 30 and within the brief's hard limit of
