@@ -37,9 +37,10 @@ KEYS = {"toggle": ("clock", "state_net", "outputs"),
         "physical": ()}
 
 
-def read_settings(path=SETTINGS, grid_path=None):
+def read_settings(path=SETTINGS, grid_path=None, only=None):
     """(grid, cells) of the settings file PATH; GRID_PATH, a file with a [grid]
-    table of its own, replaces its grid (tests/test_build.py's quick build)."""
+    table of its own, replaces its grid (tests/test_build.py's quick build);
+    ONLY, a list of cell names, keeps those cells (each must be there)."""
     data = read_toml(path, "characterisation settings")
     grid_from = path
     if grid_path is not None:
@@ -63,6 +64,11 @@ def read_settings(path=SETTINGS, grid_path=None):
             raise CharError(f"{path}: cell {name}: outputs must be IQ and/or IQN")
         if s["kind"] == "shift":
             check_shift(path, name, s)
+    if only:
+        missing = [c for c in only if c not in cells]
+        if missing:
+            raise CharError(f"{path}: no cell {', '.join(missing)}")
+        cells = {name: s for name, s in cells.items() if name in only}
     return grid, cells
 
 
@@ -233,12 +239,7 @@ def main(argv=None):
     unknown = [n for n in names if n not in all_corners]
     if unknown:
         raise CharError(f"no corner {', '.join(unknown)} in the specification ({', '.join(all_corners)})")
-    grid, cells = read_settings(args.settings, args.grid)
-    if args.cell:
-        missing = [c for c in args.cell if c not in cells]
-        if missing:
-            raise CharError(f"{args.settings}: no cell {', '.join(missing)}")
-        cells = {name: s for name, s in cells.items() if name in args.cell}
+    grid, cells = read_settings(args.settings, args.grid, args.cell)
     Path(args.work).mkdir(parents=True, exist_ok=True)
     characterise([all_corners[n] for n in names], grid, cells, max(1, args.jobs),
                  args.pdk_root, args.out, args.work, args.netlists, args.lef)

@@ -153,12 +153,7 @@ def main(argv=None):
     ap.add_argument("--lib", default="build/lib")
     args = ap.parse_args(argv)
     corners = read_corners()
-    grid, cells = read_settings(args.settings, args.grid)
-    if args.cell:
-        missing = [c for c in args.cell if c not in cells]
-        if missing:
-            raise CharError(f"{args.settings}: no cell {', '.join(missing)}")
-        cells = {name: s for name, s in cells.items() if name in args.cell}
+    grid, cells = read_settings(args.settings, args.grid, args.cell)
     names = args.corner or list(corners)
     misses = sum(check_corner(corners[n], cells, grid, args.pdk_root, max(1, args.jobs), args.work,
                               args.netlists, args.lib) for n in names)

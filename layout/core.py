@@ -5,7 +5,7 @@ Core and adds its rows, gate lines, pins and wiring (cells/cnt_tspc/cnt_tspc.py
 is the example).
 """
 
-from .draw import ROUTE_GRID, snap_out
+from .draw import ROUTE_GRID, draw_row, place_columns, snap_out
 from .frame import Frame
 
 
@@ -15,7 +15,11 @@ def on_route_grid(v):
 
 
 class Core:
-    """A bit cell being drawn: its frame, rule values and each net's terminals."""
+    """A bit cell being drawn: its frame, rule values and each net's terminals.
+    The subclass sets PMOS and NMOS (its rows, layout/draw.py) and, for
+    supply_cont_span, VDD_CONT_FROM and VSS_CONT_TO (um)."""
+
+    PMOS = NMOS = VDD_CONT_FROM = VSS_CONT_TO = None
 
     def __init__(self, cell, tpl=None):
         """TPL: a slice template dict (default: tech/slice_template.toml)."""
@@ -33,6 +37,52 @@ class Core:
         self.vss_rail_top = rails["vss_y"] + rails["height"] / 2
         self.vdd_rail_bottom = rails["vdd_y"] - rails["height"] / 2
         self.terminals = {}    # net -> [(layer, box um)]
+
+    def draw_rows(self, x0, extra, pmos_span, nmos_span):
+        """Gate columns packed from x0 (um) at the kit's spacings, EXTRA
+        ({column: um}) more before some; both rows' Activ and Cont columns
+        drawn, each Cont column shortened by its row's span function; then
+        the core's width is checked, before any wiring (a core too wide
+        stops here with the width it needs)."""
+        bands = self.frame.tpl["bands"]
+        self.column_x = place_columns(self.frame.kit, [self.PMOS, self.NMOS], x0, extra)
+        self.p_channels, self.p_conts, p_extent = draw_row(
+            self.cv, self.PMOS, self.column_x, tuple(bands["pmos_activ_y"]), top_aligned=True,
+            cont_span=pmos_span)
+        self.n_channels, self.n_conts, n_extent = draw_row(
+            self.cv, self.NMOS, self.column_x, tuple(bands["nmos_activ_y"]), top_aligned=False,
+            cont_span=nmos_span)
+        self.core = (min(p_extent[0], n_extent[0]), max(p_extent[1], n_extent[1]))
+        self.frame.check_fits(*self.core)
+
+    def supply_cont_span(self, net, y1, y2):
+        """A supply's Cont column only near its rail (VDD_CONT_FROM, VSS_CONT_TO)."""
+        if net == "VDD":
+            return max(y1, self.VDD_CONT_FROM), y2
+        if net == "VSS":
+            return y1, min(y2, self.VSS_CONT_TO)
+        return y1, y2
+
+    def draw_contacts(self, routed=True):
+        """Metal1 over each source and drain Cont column: a supply's runs into
+        its rail; a signal's becomes a terminal of the router with a Via1
+        landing kept free (routed), or else only a shape of its net for a
+        cell whose wiring is drawn (cnt_sh)."""
+        for conts in (self.p_conts, self.n_conts):
+            for net, xc, y1, y2 in conts:
+                half = self.cont_size / 2
+                metal1 = snap_out((xc - half, y1 - self.metal1_endcap,
+                                   xc + half, y2 + self.metal1_endcap))
+                if net == "VDD":
+                    metal1 = (metal1[0], metal1[1], metal1[2], self.vdd_rail_bottom + 0.01)
+                elif net == "VSS":
+                    metal1 = (metal1[0], self.vss_rail_top - 0.01, metal1[2], metal1[3])
+                self.cv.box("Metal1", *metal1)
+                if routed and net not in ("VDD", "VSS"):
+                    self.terminal(net, "Metal1", metal1)
+                    self.router.keep_landing(net, xc, on_route_grid((metal1[1] + metal1[3]) / 2))
+                else:
+                    self.router.add("Metal1", net, metal1)
 
     def add_rails(self):
         """The Metal1 rails, full width, as the router's VSS and VDD shapes."""
@@ -67,14 +117,15 @@ class Core:
 
 class SplitColumnCore(Core):
     """A core whose gate lines are one per column but for one column cut in
-    two (cnt_tspc, col_tbuf). The subclass sets PMOS and NMOS (its rows,
-    layout/draw.py), SPLIT (the cut column), PADS (line -> (net, Cont x
+    two (cnt_tspc, col_tbuf). The subclass sets SPLIT (the cut column), PADS (line -> (net, Cont x
     offset from the line's centre um, Cont y um); the cut column's NMOS half
     is SPLIT + "n"), BRIDGES ((net, first line, last line, y um, Cont x
     offset from the first line's right edge um): GatPoly bars with one gate
-    contact each) and draws the cut column in draw_split_line."""
+    contact each), LANES (layout/route.py's Metal2 lanes) and draws the cut
+    column in draw_split_line; its place_rows, start_router and draw_pins
+    are its own."""
 
-    PMOS = NMOS = PADS = SPLIT = BRIDGES = None
+    PADS = SPLIT = BRIDGES = LANES = None
 
     def gate_lengths(self):
         """{column: L um}; the split column's NMOS half as SPLIT + 'n'."""
@@ -122,23 +173,16 @@ class SplitColumnCore(Core):
             cx = on_route_grid(self.column_x[first] + length[first] + dx)
             self.gate_contact(net, cx, y, cx, cx)
 
-    def draw_contacts(self):
-        """Metal1 over each source and drain Cont column: a supply's runs into
-        its rail, a signal's becomes a terminal of the router."""
-        for conts in (self.p_conts, self.n_conts):
-            for net, xc, y1, y2 in conts:
-                half = self.cont_size / 2
-                metal1 = snap_out((xc - half, y1 - self.metal1_endcap,
-                                   xc + half, y2 + self.metal1_endcap))
-                if net == "VDD":
-                    metal1 = (metal1[0], metal1[1], metal1[2], self.vdd_rail_bottom + 0.01)
-                    self.cv.box("Metal1", *metal1)
-                    self.router.add("Metal1", "VDD", metal1)
-                elif net == "VSS":
-                    metal1 = (metal1[0], self.vss_rail_top - 0.01, metal1[2], metal1[3])
-                    self.cv.box("Metal1", *metal1)
-                    self.router.add("Metal1", "VSS", metal1)
-                else:
-                    self.cv.box("Metal1", *metal1)
-                    self.terminal(net, "Metal1", metal1)
-                    self.router.keep_landing(net, xc, on_route_grid((metal1[1] + metal1[3]) / 2))
+    def draw_unrouted(self):
+        """Steps 1 to 5: everything but the routing."""
+        self.place_rows()
+        self.start_router()
+        self.draw_gate_lines()
+        self.draw_bridges()
+        self.draw_contacts()
+        self.draw_pins()
+
+    def route(self, order):
+        """Step 6: every net joined in ORDER (layout/route.py), then the fills."""
+        self.router.route_all(self.terminals, order, lanes=self.LANES)
+        self.router.finish()

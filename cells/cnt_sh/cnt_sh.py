@@ -21,7 +21,6 @@ The router still fills the notches and small areas of each net (finish).
 """
 import sys
 
-from layout.draw import draw_row, place_columns, snap_out
 from layout.errors import LayoutError, exit_on_error
 from layout.core import Core, on_route_grid
 from layout.route import Router
@@ -141,6 +140,8 @@ def wires(ci_out, ci_in):
 class ShLayout(Core):
     """cnt_sh being drawn: the frame and the router that holds its shapes."""
 
+    PMOS, NMOS = PMOS, NMOS
+
     def __init__(self, tpl=None):
         """TPL: a template dict (default: tech/slice_template.toml)."""
         super().__init__("cnt_sh", tpl)
@@ -150,16 +151,7 @@ class ShLayout(Core):
         """Gate columns packed from the left at the kit's spacings, both rows'
         Activ and Cont columns drawn; then the core's width is checked, before
         any wiring (a core too wide stops here with the width it needs)."""
-        bands = self.frame.tpl["bands"]
-        self.column_x = place_columns(self.frame.kit, [PMOS, NMOS], self.half_activ_space, EXTRA)
-        self.p_channels, self.p_conts, p_extent = draw_row(
-            self.cv, PMOS, self.column_x, tuple(bands["pmos_activ_y"]), top_aligned=True,
-            cont_span=self.pmos_cont_span)
-        self.n_channels, self.n_conts, n_extent = draw_row(
-            self.cv, NMOS, self.column_x, tuple(bands["nmos_activ_y"]), top_aligned=False,
-            cont_span=self.nmos_cont_span)
-        self.core = (min(p_extent[0], n_extent[0]), max(p_extent[1], n_extent[1]))
-        self.frame.check_fits(*self.core)
+        self.draw_rows(self.half_activ_space, EXTRA, self.pmos_cont_span, self.nmos_cont_span)
 
     @staticmethod
     def pmos_cont_span(net, y1, y2):
@@ -253,21 +245,7 @@ class ShLayout(Core):
                 raise LayoutError(f"cnt_sh: contact ({x}, {y}) of {net} is on none of its bars")
             self.gate_contact(net, x, y, x, x, routed=False)
 
-    # -- step 4: contacts ------------------------------------------------------
-    def draw_contacts(self):
-        """Metal1 over each source and drain Cont column; a supply's runs into
-        its rail."""
-        for conts in (self.p_conts, self.n_conts):
-            for net, xc, y1, y2 in conts:
-                half = self.cont_size / 2
-                metal1 = snap_out((xc - half, y1 - self.metal1_endcap,
-                                   xc + half, y2 + self.metal1_endcap))
-                if net == "VDD":
-                    metal1 = (metal1[0], metal1[1], metal1[2], self.vdd_rail_bottom + 0.01)
-                elif net == "VSS":
-                    metal1 = (metal1[0], self.vss_rail_top - 0.01, metal1[2], metal1[3])
-                self.cv.box("Metal1", *metal1)
-                self.router.add("Metal1", net, metal1)
+    # step 4, contacts: layout/core.py (draw_contacts, routed=False)
 
     # -- step 5: pins ----------------------------------------------------------
     def draw_pins(self):
@@ -328,7 +306,7 @@ class ShLayout(Core):
         self.start_router()
         self.draw_gate_lines()
         self.draw_bridges()
-        self.draw_contacts()
+        self.draw_contacts(routed=False)
         self.draw_pins()
         self.draw_wires()
         self.router.finish()

@@ -12,7 +12,6 @@ main() writes it. New bit cells take this shape, on layout/core.py.
 """
 import sys
 
-from layout.draw import draw_row, place_columns
 from layout.errors import exit_on_error
 from layout.core import SplitColumnCore, on_route_grid
 from layout.route import Router
@@ -73,7 +72,8 @@ LANES = {"B2": 0.50, "C3": 0.50, "Z": 0.96, "QN": 1.32, "CI": 1.80, "X": 2.28, "
 class TspcLayout(SplitColumnCore):
     """cnt_tspc being drawn: the frame, the router and each net's terminals."""
 
-    PMOS, NMOS, SPLIT, PADS, BRIDGES = PMOS, NMOS, SPLIT, PADS, BRIDGES
+    PMOS, NMOS, SPLIT, PADS, BRIDGES, LANES = PMOS, NMOS, SPLIT, PADS, BRIDGES, LANES
+    VDD_CONT_FROM, VSS_CONT_TO = VDD_CONT_FROM, VSS_CONT_TO
 
     def __init__(self):
         super().__init__("cnt_tspc")
@@ -85,26 +85,8 @@ class TspcLayout(SplitColumnCore):
         """Gate columns packed from the left at the kit's spacings, both rows'
         Activ and Cont columns drawn; then the core's width is checked, before
         any routing (a core too wide stops here with the width it needs)."""
-        bands = self.frame.tpl["bands"]
-        self.column_x = place_columns(self.frame.kit, [PMOS, NMOS],
-                                      round(self.half_activ_space + self.shift, 6), EXTRA)
-        self.p_channels, self.p_conts, p_extent = draw_row(
-            self.cv, PMOS, self.column_x, tuple(bands["pmos_activ_y"]), top_aligned=True,
-            cont_span=self.supply_cont_span)
-        self.n_channels, self.n_conts, n_extent = draw_row(
-            self.cv, NMOS, self.column_x, tuple(bands["nmos_activ_y"]), top_aligned=False,
-            cont_span=self.supply_cont_span)
-        self.core = (min(p_extent[0], n_extent[0]), max(p_extent[1], n_extent[1]))
-        self.frame.check_fits(*self.core)
-
-    @staticmethod
-    def supply_cont_span(net, y1, y2):
-        """A supply's Cont column only near its rail (VDD_CONT_FROM, VSS_CONT_TO)."""
-        if net == "VDD":
-            return max(y1, VDD_CONT_FROM), y2
-        if net == "VSS":
-            return y1, min(y2, VSS_CONT_TO)
-        return y1, y2
+        self.draw_rows(round(self.half_activ_space + self.shift, 6), EXTRA,
+                       self.supply_cont_span, self.supply_cont_span)
 
     def start_router(self):
         """The router over the slice, the rails as VSS and VDD shapes, every
@@ -150,19 +132,7 @@ class TspcLayout(SplitColumnCore):
         self.frame.pin("Q", "Metal2", q_box)
         self.terminal("Q", "Metal2", q_box)
 
-    def draw_unrouted(self):
-        """Steps 1 to 5: everything but the routing."""
-        self.place_rows()
-        self.start_router()
-        self.draw_gate_lines()
-        self.draw_bridges()
-        self.draw_contacts()
-        self.draw_pins()
-
-    # -- step 6: routing -------------------------------------------------------
-    def route(self, order):
-        self.router.route_all(self.terminals, order, lanes=LANES)
-        self.router.finish()
+    # step 6, routing, and draw_unrouted: layout/core.py (SplitColumnCore)
 
 
 def build(order=ROUTE_ORDER):

@@ -19,7 +19,7 @@ main() writes it.
 """
 import sys
 
-from layout.draw import ROUTE_GRID, draw_row, place_columns
+from layout.draw import ROUTE_GRID, place_columns
 from layout.errors import exit_on_error
 from layout.core import SplitColumnCore, on_route_grid
 from layout.route import Router
@@ -77,7 +77,8 @@ LANES = {"A": 1.80, "OE": 2.20, "PG": 2.60, "NG": 1.20, "OEN": 0.80, "Z": 3.00}
 class TbufLayout(SplitColumnCore):
     """col_tbuf being drawn: the frame, the router and each net's terminals."""
 
-    PMOS, NMOS, SPLIT, PADS, BRIDGES = PMOS, NMOS, SPLIT, PADS, BRIDGES
+    PMOS, NMOS, SPLIT, PADS, BRIDGES, LANES = PMOS, NMOS, SPLIT, PADS, BRIDGES, LANES
+    VDD_CONT_FROM, VSS_CONT_TO = VDD_CONT_FROM, VSS_CONT_TO
 
     def __init__(self, tpl=None):
         """TPL: a slice template dict (default: tech/slice_template.toml)."""
@@ -101,32 +102,13 @@ class TbufLayout(SplitColumnCore):
         tracks; both rows' Activ and Cont columns drawn; then the core's
         width is checked, before any routing (a core too wide stops here with
         the width it needs)."""
-        bands = self.frame.tpl["bands"]
-        kit = self.frame.kit
-        x = place_columns(kit, [PMOS, NMOS], self.half_activ_space, EXTRA)
+        x = place_columns(self.frame.kit, [PMOS, NMOS], self.half_activ_space, EXTRA)
         _, dx, _ = PADS["a1"]
         length = self.gate_lengths()["a1"]
         shift = max(0.0, self.first_via_x() - (x["a1"] + length / 2 + dx))
         extra = dict(EXTRA)
         extra["a1"] = round(extra.get("a1", 0.0) + shift, 6)
-        self.column_x = place_columns(kit, [PMOS, NMOS], self.half_activ_space, extra)
-        self.p_channels, self.p_conts, p_extent = draw_row(
-            self.cv, PMOS, self.column_x, tuple(bands["pmos_activ_y"]), top_aligned=True,
-            cont_span=self.supply_cont_span)
-        self.n_channels, self.n_conts, n_extent = draw_row(
-            self.cv, NMOS, self.column_x, tuple(bands["nmos_activ_y"]), top_aligned=False,
-            cont_span=self.supply_cont_span)
-        self.core = (min(p_extent[0], n_extent[0]), max(p_extent[1], n_extent[1]))
-        self.frame.check_fits(*self.core)
-
-    @staticmethod
-    def supply_cont_span(net, y1, y2):
-        """A supply's Cont column only near its rail (VDD_CONT_FROM, VSS_CONT_TO)."""
-        if net == "VDD":
-            return max(y1, VDD_CONT_FROM), y2
-        if net == "VSS":
-            return y1, min(y2, VSS_CONT_TO)
-        return y1, y2
+        self.draw_rows(self.half_activ_space, extra, self.supply_cont_span, self.supply_cont_span)
 
     def start_router(self):
         """The router over the slice, the rails as VSS and VDD shapes, every
@@ -166,19 +148,7 @@ class TbufLayout(SplitColumnCore):
             pad = metal3_pin(self.frame, net, net, sb, round(h - sb, 6), VIA2_Y[net])
             self.terminal(net, "Metal2", pad)
 
-    def draw_unrouted(self):
-        """Steps 1 to 5: everything but the routing."""
-        self.place_rows()
-        self.start_router()
-        self.draw_gate_lines()
-        self.draw_bridges()
-        self.draw_contacts()
-        self.draw_pins()
-
-    # -- step 6: routing -------------------------------------------------------
-    def route(self, order):
-        self.router.route_all(self.terminals, order, lanes=LANES)
-        self.router.finish()
+    # step 6, routing, and draw_unrouted: layout/core.py (SplitColumnCore)
 
 
 def build(order=ROUTE_ORDER, tpl=None):
