@@ -3,7 +3,7 @@
 #   make build    only the views under build/
 #   make test     pytest (builds first)
 #   make views    copy the built views to their committed paths (tech/, lef/, lib/, verilog/,
-#                 docs/datasheet.md)
+#                 doc/datasheet.md)
 #   make signoff  only the sign-off run
 #   make setup    only the Python venv (.venv, from pyproject.toml)
 # Every generator writes only under build/; nothing here rewrites a tracked
@@ -61,7 +61,7 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 build: build/tech/sg13g2_lclayout.py $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) \
-       $(LIBS) build/char/grid_check.stamp $(CELLS:%=build/verilog/%.v) build/docs/datasheet.md
+       $(LIBS) build/char/grid_check.stamp $(CELLS:%=build/verilog/%.v) build/doc/datasheet.md
 
 # PDK_ROOT as a file: it changes when the kit's place changes, so that the
 # rule table is read again from the new place.
@@ -104,12 +104,12 @@ $(LIBS) &: $(CHAR) $(CHAR_GRID) $(CELLS:%=build/extracted/%.spice) $(CELLS:%=bui
 
 # cnt_sh's mode-change timing diagram, from schematic runs of a 4-bit column
 # (benches/mode_sh4.sp); the datasheet takes it in.
-build/docs/mode_diagram.md: benches/mode_diagram.py benches/mode_sh4.sp cells/cnt_sh/cnt_sh.spice \
+build/doc/mode_diagram.md: benches/mode_diagram.py benches/mode_sh4.sp cells/cnt_sh/cnt_sh.spice \
     char/spice.py char/corners.py signoff/slices.limits.toml | $(SETUP)
 	$(PY) benches/mode_diagram.py $@
 
 # The datasheet's tables, from our Liberty and the kit's.
-build/docs/datasheet.md: $(LIBS) build/docs/mode_diagram.md char/datasheet.py char/liberty_read.py \
+build/doc/datasheet.md: $(LIBS) build/doc/mode_diagram.md char/datasheet.py char/liberty_read.py \
     char/grid_check.py | $(SETUP)
 	$(PY) -m char.datasheet $@
 
@@ -124,7 +124,7 @@ views: build
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	cp $(LIBS) lib/
 	cp $(CELLS:%=build/verilog/%.v) verilog/
-	cp build/docs/datasheet.md docs/datasheet.md
+	cp build/doc/datasheet.md doc/datasheet.md
 
 test: build
 	$(PY) -m pytest tests

@@ -1,7 +1,7 @@
 """Timing diagram of cnt_sh's mode-change protocol (architecture, section 1)
 for the datasheet, drawn from schematic runs of benches/mode_sh4.sp.
 
-    python benches/mode_diagram.py build/docs/mode_diagram.md [--corner tt]
+    python benches/mode_diagram.py build/doc/mode_diagram.md [--corner tt]
 
 Two runs of the 4-bit column on cnt_sh's schematic with plain ngspice: the
 protocol kept (word 0xA, LOADN 100 ps late) and broken (word 0xA, SCK low as

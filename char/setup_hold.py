@@ -30,7 +30,7 @@ FIRST_HI_NS = 0.15     # ns past the two ramps: the first trial end that should 
 RESOLUTION_PS = 1.0
 RESOLUTION_SHARE = 0.02
 STEP_NS = 0.01         # largest time step: ramp / 5 (3.3 ps at the 10 ps slew) found the same
-                       # times, to the resolution, at half the run time (docs/characterisation.md)
+                       # times, to the resolution, at half the run time (doc/characterisation.md)
 
 
 def try_deck(bench, cell, kind, edge, d_slew, clk_slew, t):

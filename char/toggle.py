@@ -27,7 +27,7 @@ def settle_time(ramp, load_pf):
 def step_limit(ramp):
     """Largest time step (ns): a fifth of the ramp, at most 10 ps. Steps of
     up to 20 ps moved no delay or slew by more than 0.1 % against 0.5 ps
-    (tt and ss, slews 0.01 to 1 ns; docs/characterisation.md)."""
+    (tt and ss, slews 0.01 to 1 ns; doc/characterisation.md)."""
     return min(0.01, ramp / 5)
 
 

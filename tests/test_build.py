@@ -6,7 +6,7 @@ no untracked file outside the ignored build/ and .venv/. The clone builds
 every step, with the characterisation on a 2 by 2 grid
 (tests/cases/char/quick_grid.toml): this test judges which files the build
 writes, not the tables; the library's full grid costs about 40 minutes of
-ngspice runs (`make` in the checkout, docs/ci-times.md).
+ngspice runs (`make` in the checkout, doc/ci-times.md).
 Determinism: each generator named on the Makefile's CELLS line, run twice,
 writes byte-identical GDS (draw.py writes without timestamps).
 PDK_ROOT: after a build, `make build/rules.json PDK_ROOT=/nonexistent` reads

@@ -9,7 +9,7 @@
 // The mode-change protocol (architecture, section 1): SCK rests high when
 // LOAD falls and low when it rises. Broken, the bit's clock rises while its
 // data select switches, and whether it takes D or toggles is a race
-// (docs/datasheet.md): the model gives x there, as the Liberty's statetable
+// (doc/datasheet.md): the model gives x there, as the Liberty's statetable
 // does.
 // The cell has no reset: the model starts at Q = 0, as the bench presets
 // the word (architecture, section 8).

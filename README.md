@@ -18,14 +18,14 @@ in pyproject.toml); pip prints each package as it comes, about a minute in
 all. Then the rule table, the five slices and their LEF views are built,
 `signoff extract` writes the netlists that char/ characterises with ngspice
 at tt and ss into Liberty, and the Verilog models and the datasheet follow
-(about six minutes on 8 cores, most of it characterisation; docs/ci-times.md); `signoff run signoff/slices.toml`
+(about six minutes on 8 cores, most of it characterisation; doc/ci-times.md); `signoff run signoff/slices.toml`
 judges them (a few minutes, most of it the faults). `bash .ci/run` does what CI does: it installs what the
 machine lacks (Debian packages too), then `make build`, `make test` and
 `signoff run`, printing each step's minutes.
 
 Other targets: `make build` (views only), `make signoff` (sign-off only),
 `make views` (copy the built technology file, LEF, Liberty, Verilog and
-datasheet to tech/, lef/, lib/, verilog/ and docs/datasheet.md for a commit), `make setup` (the venv only), `make clean`. Generators write only
+datasheet to tech/, lef/, lib/, verilog/ and doc/datasheet.md for a commit), `make setup` (the venv only), `make clean`. Generators write only
 under build/; the committed views change only by `make views`, and signoff's
 rebuilt check compares them with their twins in build/.
 
@@ -50,7 +50,7 @@ this checkout, ../shared, with the two papers behind the protection scheme.
 The locked specification is ../shared/lock: its copy in this checkout is
 signoff/slices.limits.toml (the corners, every [[spec]] row and goal), which
 nobody here edits, and signoff/pending, the open rows, which may only shrink
-or narrow. docs/review.md says where each design-review finding stands.
+or narrow. doc/review.md says where each design-review finding stands.
 
 ## The verdict
 

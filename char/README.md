@@ -4,7 +4,7 @@ The project's own ngspice runs on build/extracted/CELL.spice, the netlist
 that `signoff extract` writes and signoff simulates (architecture, section
 6). `make` runs it; build/lib/slices_CORNER.lib is its output, and `make
 views` copies it to lib/. lctime was to be tried first; it could not be
-installed (docs/characterisation.md).
+installed (doc/characterisation.md).
 
 Trial runs outside the build (a schematic netlist before the layout lands,
 a reduced grid) give characterise.py and grid_check.py `--netlists DIR`,
@@ -30,7 +30,7 @@ lib/. `make` uses the defaults.
 | grid_check.py | the tables between their grid points against fresh runs |
 | liberty_read.py | reads Liberty into groups (ours and the kit's) |
 | specify.py | build/verilog/CELL.v: the function with specify delays |
-| datasheet.py | docs/datasheet.md from our Liberty and the kit's |
+| datasheet.py | doc/datasheet.md from our Liberty and the kit's |
 
 ## What each figure is
 
@@ -74,7 +74,7 @@ lib/. `make` uses the defaults.
   CI low, falling while SCK is low and CI high): the select's clock then
   rises as the data select moves, and the bit races between D and its own
   toggle. An ff group would state a toggle there, which the transistors do
-  not always make (docs/characterisation.md), and signoff's logic check
+  not always make (doc/characterisation.md), and signoff's logic check
   walks every legal move. Q is IQ, QN !IQ.
 - CI to Q and QN: char/toggle.py on the count mode (LOAD = 0, LOADN = 1,
   SCK and D held as count_side says); SCK to Q and QN: a run from state 0 with

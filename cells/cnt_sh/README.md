@@ -77,7 +77,7 @@ small areas.
   (char/, kind "shift": a statetable that gives X where the mode-change
   protocol is broken, CI and SCK to Q and QN, D's setup and hold to SCK,
   pulse widths, pin capacitances, leakage, energy); verilog/cnt_sh.v (the
-  function with specify delays). docs/datasheet.md sets it beside the kit's
+  function with specify delays). doc/datasheet.md sets it beside the kit's
   sg13g2_dfrbp_1 and gives the protocol with a timing diagram.
 - Circuit benches on the extracted netlist, at tt and ss: the row
   mode_change_sh4 (benches/mode_sh4.sp: a 4-bit column, words 0x0, 0x7 and

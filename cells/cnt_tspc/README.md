@@ -25,7 +25,7 @@ TSPC stage leaves floating.
 - Views: lef/cnt_tspc.lef; lib/slices_tt_1p20V_25C.lib and
   lib/slices_ss_1p08V_125C.lib (char/, on the extracted netlist);
   verilog/cnt_tspc.v (this function with specify delays from the tt
-  Liberty). docs/datasheet.md sets it beside the kit's sg13g2_dfrbp_1.
+  Liberty). doc/datasheet.md sets it beside the kit's sg13g2_dfrbp_1.
 
 ## Circuit (cnt_tspc.spice)
 
@@ -46,10 +46,10 @@ itself off as Y falls on the evaluating edge.
 
 - Drawn, DRC, LVS, abutment, Liberty: `signoff run signoff/slices.toml`
   (drc, lvs, pex, lef, abutment, original, logic, liberty and arcs pass);
-  docs/ci-times.md names the run.
+  doc/ci-times.md names the run.
 - Count hold: benches/hold.sp, the row hold_cnt_tspc: no bit lost after
   1 ms at 125 C with CI stopped high or low, from either state, at tt and
-  ss, on the extracted netlist (docs/characterisation.md).
+  ss, on the extracted netlist (doc/characterisation.md).
 - Sizing and the keeper topology came from ngspice runs of the schematic
   netlist in a scratch folder while the cell was drawn (the decks were not
   kept): a 4-bit

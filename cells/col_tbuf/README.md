@@ -205,9 +205,9 @@ OE and Z pins inside the cell (0.58 fF with Z on x = 5.52 um, where it gave
 - Views: lib/slices_tt_1p20V_25C.lib and lib/slices_ss_1p08V_125C.lib
   (char/tbuf.py, `kind = "tbuf"`: Z's three-state function, A to Z, OE to Z
   enable and disable, Z's capacitance with the driver off, leakage,
-  energy); verilog/col_tbuf.v. docs/datasheet.md sets it beside the kit's
+  energy); verilog/col_tbuf.v. doc/datasheet.md sets it beside the kit's
   sg13g2_ebufn_2 (its load there is the table point, 5 fF, not the bus).
   In the sign-off run of 2026-12-20 in the checkout, logic, liberty and
   arcs pass for it; signoff does not simulate the disable arc or OE's
   energy, which tests/test_char_sh.py compares with separate decks
-  (docs/characterisation.md).
+  (doc/characterisation.md).

@@ -25,7 +25,7 @@ Three comparisons, each against runs that did not make the tables:
    for cnt_tspc at tt and ss, one grid point of each delay and slew table,
    the pulse widths (works at the figure, fails 30 % short of it), CI's
    capacitance, three leakage states, and each output's energy. The run of
-   this issue (docs/ci-times.md names it) passed 33 of 33 items; for
+   this issue (doc/ci-times.md names it) passed 33 of 33 items; for
    example CI to QN fall at slew 25 ps, load 0.5 fF, tt: table 188.6 ps,
    ngspice 188.6 ps; Q energy at tt: 38.22 fJ against 38.27 fJ.
 2. char/grid_check.py at every build: the centre of every grid cell (25 per

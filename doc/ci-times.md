@@ -25,7 +25,7 @@ minutes on 8 cores.
   ngspice runs a corner) are about half of its share, and its four 6 by 6
   arc tables (CI and SCK to Q and QN) most of the rest; the grid check
   runs 800 table values at grid-cell centres (0 misses at tt and ss).
-  docs/characterisation.md gives the count of runs of each kind.
+  doc/characterisation.md gives the count of runs of each kind.
 - make test, 3.9 of 2 minutes: tests/test_build.py's fresh-clone build
   (about 1.9 minutes, on a 2 by 2 characterisation grid,
   tests/cases/char/quick_grid.toml; with the library's 6 by 6 grid it
