@@ -1,16 +1,10 @@
-"""Tests of the build (design review, A1), of the slice generators'
-determinism, and of the rule table's tie to PDK_ROOT in the Makefile.
+"""Generator determinism and the rule table's tie to PDK_ROOT.
 
-A1: `make build` in a fresh clone of HEAD rewrites no tracked file and leaves
-no untracked file outside the ignored build/ and .venv/. The clone builds
-every step, with the characterisation on a 2 by 2 grid
-(tests/cases/char/quick_grid.toml): this test judges which files the build
-writes, not the tables; the library's full grid costs about 40 minutes of
-ngspice runs (`make` in the checkout, doc/ci-times.md).
-Determinism: each generator named on the Makefile's CELLS line, run twice,
-writes byte-identical GDS (draw.py writes without timestamps).
-PDK_ROOT: after a build, `make build/rules.json PDK_ROOT=/nonexistent` reads
-the kit again and fails naming the missing file (it said "Nothing to be done").
+Each generator on the Makefile's CELLS line, run twice, must write
+byte-identical GDS. After a build, `make build/rules.json
+PDK_ROOT=/nonexistent` must read the kit again and fail naming the missing
+file. The fresh-clone check (the build rewrites no tracked file) is CI's own
+step, .ci/clean-tree after `make build`.
 """
 
 import os
@@ -21,8 +15,6 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-CLONE_TIMEOUT_S = 120
-BUILD_TIMEOUT_S = 900   # `make -j4 build` takes about a minute
 CELL_TIMEOUT_S = 300
 
 
@@ -52,18 +44,6 @@ def makefile_cells(makefile):
 
 def same_bytes(a, b):
     return Path(a).read_bytes() == Path(b).read_bytes()
-
-
-def test_build_in_fresh_clone_leaves_status_clean(tmp_path):
-    clone = tmp_path / "clone"
-    proc = run(["git", "clone", "--quiet", str(repo_root()), str(clone)], tmp_path, CLONE_TIMEOUT_S)
-    assert proc.returncode == 0, f"git clone failed:\n{output(proc)}"
-    proc = run(["make", "-j4", "build", f"PY={sys.executable}",
-                "CHAR_GRID=tests/cases/char/quick_grid.toml"], clone, BUILD_TIMEOUT_S)
-    assert proc.returncode == 0, f"make -j4 build failed in the clone:\n{output(proc)}"
-    status = run(["git", "status", "--porcelain"], clone, 60)
-    assert status.returncode == 0, f"git status failed:\n{output(status)}"
-    assert status.stdout == "", f"make build changed the clone:\n{status.stdout}"
 
 
 def test_generators_write_identical_gds_twice(tmp_path):

@@ -128,7 +128,7 @@ def test_bad_grid_fails(tmp_path, grid):
 
 
 def test_grid_file_replaces_the_grid(tmp_path):
-    """--grid (tests/test_build.py's quick build): the file's [grid] replaces
+    """--grid (a trial build): the file's [grid] replaces
     the settings' own, and the cells stay."""
     settings = write_settings(tmp_path, "slew_ns = [0.1, 0.2]\nload_pf = [0.001]\nwidth_slew_ns = [0.1]")
     quick = REPO / "tests/cases/char/quick_grid.toml"

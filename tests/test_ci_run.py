@@ -1,9 +1,4 @@
-"""Tests of .ci/run (design review, C5) in its dry mode.
-
-CI_DRY=1 replaces every step's command by `true` (install included), so this
-checks only what the script prints: nproc, one `=== STEP: M minutes, exit R`
-line per step, and the open rows of signoff/pending.
-"""
+"""Tests of .ci/run in its dry mode and of its clean-tree step."""
 
 import os
 import re
@@ -11,7 +6,8 @@ import subprocess
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[1]
-STEPS = ["install", "make", "make test", "signoff run"]
+STEPS = ["install", "make", "clean tree", "make test", "signoff run"]
+CLEAN_TREE = REPO / ".ci" / "clean-tree"
 
 
 def open_rows():
@@ -34,3 +30,58 @@ def test_ci_run_dry_prints_nproc_steps_and_open_rows():
     assert open_rows(), "signoff/pending has no open row"
     assert [r for r in open_rows() if r not in rows] == [], out
     assert lines[-1] == "CI PASSED", out
+
+
+# clean-tree step
+
+def git(folder, *args):
+    proc = subprocess.run(["git", *args], cwd=folder, capture_output=True, text=True, timeout=60,
+                          env=dict(os.environ, GIT_AUTHOR_NAME="t", GIT_AUTHOR_EMAIL="t@t",
+                                   GIT_COMMITTER_NAME="t", GIT_COMMITTER_EMAIL="t@t"))
+    assert proc.returncode == 0, proc.stderr
+    return proc
+
+
+def committed_tree(tmp_path):
+    tree = tmp_path / "tree"
+    tree.mkdir()
+    git(tree, "init", "-q")
+    (tree / ".gitignore").write_text("build/\n")
+    (tree / "cell.lef").write_text("MACRO cell\n")
+    git(tree, "add", ".gitignore", "cell.lef")
+    git(tree, "commit", "-q", "-m", "views")
+    return tree
+
+
+def clean_tree(folder):
+    return subprocess.run([str(CLEAN_TREE)], cwd=folder, capture_output=True, text=True, timeout=60)
+
+
+def test_clean_tree_passes_with_only_ignored_files(tmp_path):
+    tree = committed_tree(tmp_path)
+    (tree / "build").mkdir()
+    (tree / "build" / "cell.gds").write_bytes(b"\0")
+    proc = clean_tree(tree)
+    assert proc.returncode == 0, proc.stdout
+
+
+def test_clean_tree_fails_on_a_rewritten_view(tmp_path):
+    tree = committed_tree(tmp_path)
+    (tree / "cell.lef").write_text("MACRO cell\nEND cell\n")
+    proc = clean_tree(tree)
+    assert proc.returncode == 1
+    assert "M cell.lef" in proc.stdout
+
+
+def test_clean_tree_fails_on_a_new_file(tmp_path):
+    tree = committed_tree(tmp_path)
+    (tree / "stray.lib").write_text("library (x) {}\n")
+    proc = clean_tree(tree)
+    assert proc.returncode == 1
+    assert "?? stray.lib" in proc.stdout
+
+
+def test_clean_tree_fails_outside_a_repository(tmp_path):
+    proc = clean_tree(tmp_path)
+    assert proc.returncode == 1
+    assert "git status failed" in proc.stdout
