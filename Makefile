@@ -1,13 +1,5 @@
-# inrush-nibble: build every view from source into build/ and sign it off.
-#   make          set up .venv if missing, build, then `signoff run signoff/slices.toml`
-#   make build    only the views under build/
-#   make test     pytest (builds first)
-#   make views    copy the built views to their committed paths (tech/, lef/, lib/, verilog/,
-#                 doc/datasheet.md)
-#   make signoff  only the sign-off run
-#   make setup    only the Python venv (.venv, from pyproject.toml)
-# Every generator writes only under build/; nothing here rewrites a tracked
-# file but `make views`.
+# inrush-nibble: build every view into build/, then sign off
+# Targets are listed in README.md. Only `make views` writes tracked files.
 
 PYTHON311 ?= python3.11
 VENV    := .venv
@@ -28,9 +20,8 @@ LIBS    := build/lib/slices_tt_1p20V_25C.lib build/lib/slices_ss_1p08V_125C.lib
 TYPICAL := build/lib/slices_tt_1p20V_25C.lib
 # ngspice runs at a time in characterisation, one thread each
 CHAR_JOBS ?= $(shell nproc)
-# A file whose [grid] replaces char/cells.toml's, for a throwaway clone only
-# (tests/test_build.py's fresh-clone build uses a 2 by 2 grid); empty: the
-# library's own grid. make does not rebuild the Liberty when it is unset again.
+# Trial grid replacing char/cells.toml's, for a throwaway tree only. make does
+# not rebuild the Liberty when it is unset again.
 CHAR_GRID ?=
 CHAR_GRID_ARG := $(if $(CHAR_GRID),--grid $(CHAR_GRID))
 export PDK_ROOT ?= /opt/pdk

@@ -1,22 +1,10 @@
-# Cases from the second review of the plan
+# Notes on findings E1 to E6
 
-The second review of the plan (design review, section E) raised six cases,
-found by reading the plan and the specification; nothing was simulated
-there. The design review records that all six hold and that the plan, the
-locked rows and the build order changed as each fix says. Case N here is
-finding EN there. Each case below says what was run on it here and where it
-stands. Only case 5 was run: its deck and run are named under it. The five
-faults that one reviewer then found in the changed plan (design review,
-section F) are in the review table, beside these six.
-
-Where a part is not built yet, the locked list of open rows now has a row of
-its own for it (todo:cell:clamp_sec, todo:cell:prot_nbc, todo:cell:prot_gc,
-todo:cell:pixel_col, todo:cell:pixel_col2, slices:spec:zap_trigger_oxide,
-slices:spec:mode_change_col16, slices:spec:runt_hit_gate,
-slices:spec:normal_trigger_gate), and the locked limits hold `hits = 16`
-and `preset = [0, 32767]` in the `at` of every count row. A rule no longer
-rides in the reason of another row: each case names the locked rows that
-carry it.
+These six cases came from a reading of the plan and the specification after
+the first landing; nothing was simulated in that reading. Each note says
+what was run on the case here and which locked rows carry it. Only case 5
+has been run so far. The table in doc/design_review.rst gives every finding
+with its severity and its test or run.
 
 ## 1. Counter word corrupted when LOAD falls (design review, E1)
 
