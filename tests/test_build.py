@@ -51,12 +51,22 @@ def test_generators_write_identical_gds_twice(tmp_path):
     cells = makefile_cells(root / "Makefile")
     proc = run(["make", "build/rules.json", f"PY={sys.executable}"], root, CELL_TIMEOUT_S)
     assert proc.returncode == 0, f"make build/rules.json failed:\n{output(proc)}"
+
+    # every run at once, one process each
+    jobs = {}
     for cell in cells:
-        outs = [tmp_path / f"{cell}_{i}.gds" for i in (1, 2)]
-        for out in outs:
-            proc = run([sys.executable, f"cells/{cell}/{cell}.py", str(out)], root, CELL_TIMEOUT_S)
-            assert proc.returncode == 0, f"{cell}.py failed:\n{output(proc)}"
-        assert same_bytes(*outs), f"{cell}: two runs wrote different GDS"
+        for i in (1, 2):
+            out = tmp_path / f"{cell}_{i}.gds"
+            jobs[out] = subprocess.Popen([sys.executable, f"cells/{cell}/{cell}.py", str(out)], cwd=root,
+                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                         env=dict(os.environ, PYTHONPATH=str(root)))
+    for out, job in jobs.items():
+        log, _ = job.communicate(timeout=CELL_TIMEOUT_S)
+        assert job.returncode == 0, f"{out.name}: generator exit {job.returncode}\n{log}"
+
+    for cell in cells:
+        assert same_bytes(tmp_path / f"{cell}_1.gds", tmp_path / f"{cell}_2.gds"), \
+            f"{cell}: two runs wrote different GDS"
 
 
 def test_same_bytes_sees_one_changed_byte(tmp_path):
