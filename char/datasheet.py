@@ -1,16 +1,4 @@
-"""Write doc/datasheet.md (to build/doc/datasheet.md; `make views` copies
-it): the slices' figures from their Liberty beside the kit's cell that each
-stands in for, read from the kit's own Liberty at the same corner, and
-cnt_sh's mode-change protocol in words and as the timing diagram that
-benches/mode_diagram.py draws (build/doc/mode_diagram.md, an input).
-
-    python -m char.datasheet OUT [--diagram build/doc/mode_diagram.md] [--lib build/lib]
-
-Every figure is read from a Liberty file (no simulation here): delays and
-energies at one point, input slew REF_SLEW and load REF_LOAD, interpolated
-as STA tools do where the kit's grid does not hold that point; setup and
-hold at REF_SLEW for both pins.
-"""
+"""The datasheet, doc/datasheet.md, from our Liberty and the kit's."""
 
 import argparse
 import os
@@ -24,15 +12,15 @@ from char.specify import REF_LOAD, REF_SLEW
 
 KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{}.lib"
 KIT_CORNER = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C"}
-# slice -> (kit cell, its clock pin, its output, the kit cell's clock-pin
-# `when` states whose falling edge leaves the output as it is, while D = !Q)
+# cell, clock, output, and the clock `when` states whose fall leaves the
+# output as it is (the kit's with D = !Q)
 ROWS = [("cnt_tspc", "CI", "Q", ["!Q", "Q"]),
         ("sg13g2_dfrbp_1", "CLK", "Q", ["(D * RESET_B * !Q * Q_N)", "(!D * RESET_B * Q * !Q_N)"])]
 
 
 def end_segment(index, x):
-    """(X moved onto INDEX, the amount it was off, the pair of index points
-    whose segment carries it past the end): an X inside has no pair."""
+    """X clamped to INDEX, how far it was off, and the index pair whose
+    segment carries it past the end (None inside)."""
     inside = min(max(x, index[0]), index[-1])
     if x == inside:
         return inside, 0.0, None
@@ -40,9 +28,9 @@ def end_segment(index, x):
 
 
 def table_at(group, slew, load):
-    """The table's value at (SLEW, LOAD): bilinear inside its grid, and
-    linear along the end segment past it, as STA tools do (the kit's
-    three-state tables start at 5.5 fF, a little above REF_LOAD)."""
+    """Bilinear inside the grid and linear along the end segment past it,
+    as STA tools do. The kit's three-state tables start at 5.5 fF, a little
+    above REF_LOAD, so the end segment is needed."""
     index_1 = numbers(group.attrs["index_1"])
     rows = [numbers([r]) for r in group.attrs["values"]]
     if "index_2" not in group.attrs:
@@ -68,8 +56,8 @@ def table_at(group, slew, load):
 
 
 def figures(lib, cell_name, clock, out, clock_states, where):
-    """Area um2, clock-to-OUT rise and fall ps, energy per cycle fJ and
-    leakage pW of CELL_NAME in LIB."""
+    """Area (um2), clock to OUT rise and fall (ps), energy per cycle (fJ),
+    leakage (pW)."""
     cell = lib.one("cell", cell_name, where=where)
     pin = cell.one("pin", out, where=f"{where}: {cell_name}")
     timing = [t for t in pin.find("timing")
@@ -109,7 +97,7 @@ def power_of(pin, related, where, when=None):
 
 
 def pin_fall(pin, when, where):
-    """fall_power (pJ) of PIN's own internal_power WHEN, at REF_SLEW."""
+    """fall_power (pJ) of the pin's own internal_power WHEN, at REF_SLEW."""
     found = [p for p in pin.find("internal_power") if p.attrs.get("when") == when and "related_pin" not in p.attrs]
     if len(found) != 1:
         raise CharError(f"{where}: pin {pin.args[0]}: no internal_power when {when}")
@@ -117,9 +105,9 @@ def pin_fall(pin, when, where):
 
 
 def edge_figures(cell, clock, out, fall_states, where):
-    """Clock-to-OUT rise and fall (ps) and energy per cycle (fJ): the mean of
-    OUT's rise and fall energy from CLOCK plus the mean of the clock pin's
-    fall_power in FALL_STATES (`when` texts)."""
+    """Clock to OUT rise and fall (ps) and energy per cycle (fJ). The energy
+    is the mean of OUT's rise and fall energy from CLOCK plus the mean of the
+    clock pin's fall_power in FALL_STATES."""
     pin = cell.one("pin", out, where=where)
     timing = timing_of(pin, clock, ("rising_edge",), where)
     rise = table_at(timing.one("cell_rise"), REF_SLEW, REF_LOAD) * 1e3
@@ -132,8 +120,8 @@ def edge_figures(cell, clock, out, fall_states, where):
 
 
 def setup_hold(cell, data, clock, where):
-    """Setup and hold (ps) of DATA to CLOCK: each the greater of its rise
-    and fall constraint at REF_SLEW for both pins."""
+    """Setup and hold (ps) of DATA to CLOCK, each the greater of its rise
+    and fall constraint, at REF_SLEW on both pins."""
     pin = cell.one("pin", data, where=where)
     out = []
     for kind in ("setup_rising", "hold_rising"):
@@ -144,7 +132,7 @@ def setup_hold(cell, data, clock, where):
     return out
 
 
-# (corner, our cell's name, the kit's) -> rows; the kit's names of pins and states
+# pin and state names, ours and the kit's
 SHIFT_KIT = {"cell": "sg13g2_dfrbp_1", "clock": "CLK", "data": "D", "out": "Q",
              "toggle": ["(D * RESET_B * !Q * Q_N)", "(!D * RESET_B * Q * !Q_N)"],
              "shift": ["(D * RESET_B * Q * !Q_N)", "(!D * RESET_B * !Q * Q_N)"]}
@@ -155,9 +143,9 @@ TBUF_OURS = {"cell": "col_tbuf", "input": "A", "enable": "OE", "out": "Z"}
 
 
 def shift_row(lib, names, where):
-    """Area, count (toggle) clock to Q rise, fall, energy; shift clock to Q
-    rise, fall, energy; setup, hold; leakage of cnt_sh or the kit's
-    flip-flop (whose one clock serves both)."""
+    """Area, count clock to Q (rise, fall, energy), shift clock to Q (rise,
+    fall, energy), setup, hold and leakage. The kit's flip-flop has one clock
+    for both."""
     cell = lib.one("cell", names["cell"], where=where)
     where = f"{where}: {names['cell']}"
     toggle = edge_figures(cell, names["clock"], names["out"], names["toggle"], where)
@@ -167,9 +155,8 @@ def shift_row(lib, names, where):
 
 
 def tbuf_row(lib, names, where):
-    """Area, A to Z rise and fall, enable to Z rise and fall, disable 0-to-Z
-    and 1-to-Z (ps), energy per A toggle (fJ), Z's capacitance (fF),
-    leakage (pW)."""
+    """Area, A to Z, enable and disable (ps, rise and fall each), energy
+    per A toggle (fJ), Z's capacitance (fF) and leakage (pW)."""
     cell = lib.one("cell", names["cell"], where=where)
     where = f"{where}: {names['cell']}"
     z = cell.one("pin", names["out"], where=where)
@@ -185,8 +172,7 @@ def tbuf_row(lib, names, where):
 
 
 def diagram_text(path):
-    """The timing diagram of benches/mode_diagram.py, its headings one level
-    down; CharError naming PATH if it is missing or holds no diagram."""
+    """The diagram's lines with its headings one level down."""
     try:
         text = Path(path).read_text(encoding="utf-8")
     except FileNotFoundError:
@@ -203,25 +189,25 @@ def diagram_text(path):
 
 PROTOCOL = """## cnt_sh's mode change
 
-LOAD picks the mode: with LOAD = 0 (LOADN = 1) cnt_sh counts, toggling on
-each rising CI; with LOAD = 1 (LOADN = 0) it shifts, taking D on each rising
-SCK. Its clock is CI or SCK through a pair of transmission gates that LOAD
-and LOADN switch. The protocol (architecture, section 1), kept by every
-bench:
+LOAD selects the mode. With LOAD = 0 (LOADN = 1) cnt_sh counts, toggling on
+each rising CI, and with LOAD = 1 (LOADN = 0) it shifts, taking D on each
+rising SCK. Its clock is CI or SCK through a pair of transmission gates that
+LOAD and LOADN switch. The protocol, kept by every bench:
 
 - SCK rests high (its level after an edge) while LOAD falls, and low (its
-  level before an edge) while LOAD rises;
-- LOADN is LOAD's complement, and may lag or lead it by up to 100 ps either
-  way: on their own column buses they arrive apart.
+  level before an edge) while LOAD rises.
+- LOADN is LOAD's complement and may lag or lead it by up to 100 ps, because
+  the two arrive on column buses of their own.
 
-Kept, the bit's clock moves from one source to the other without a rising
-edge, whatever CI and the stored word hold, and the word is kept: the mode
-change counts nothing and shifts nothing. Broken (LOAD rising while SCK is
-high and CI low, or falling while SCK is low and CI high), the clock rises as
-the data select moves, and the bit races between D and its own toggle: in
-schematic runs it took D in some cases and toggled in others
-(doc/characterisation.md), so the Liberty's statetable gives its state as X
-there, and a column read after such a change may read wrong. The runs below, of a 4-bit column on cnt_sh's
+When the protocol is kept, the bit's clock moves from one source to the
+other without a rising edge, whatever CI and the stored word hold. The word
+is kept, and the mode change counts nothing and shifts nothing. When it is
+broken (LOAD rising while SCK is high and CI low, or falling while SCK is
+low and CI high), the clock rises as the data select moves, and the bit
+races between D and its own toggle. In schematic runs it took D in some
+cases and toggled in others (doc/characterisation.md), so the Liberty's
+statetable gives its state as X there, and a column read after such a
+change may read wrong. The runs below, of a 4-bit column on cnt_sh's
 schematic, show both.
 """
 
@@ -231,23 +217,28 @@ def datasheet(pdk_root, diagram=Path("build/doc/mode_diagram.md"), lib_dir=Path(
     corners = read_corners()
     lines = ["# inrush-nibble datasheet",
              "",
-             "Generated by char/datasheet.py from the Liberty that `make` builds",
-             "(build/lib, char/characterise.py on the netlists of `signoff extract`) and",
-             "from the kit's own Liberty (ihp-sg13g2 sg13g2_stdcell, typ_1p20V_25C and",
-             "slow_1p08V_125C); do not edit: `make views` copies it from build/doc/.",
+             "Generated by char/datasheet.py, do not edit (`make views` copies it from build/doc/).",
+             "",
+             "Each slice is set beside the kit's standard cell that it stands in for."]
+    lines += sources(corners, lib_dir) + [
+             f"Every delay and energy is taken at an input slew of {REF_SLEW * 1e3:g} ps (20-80 %) and a",
+             f"load of {REF_LOAD * 1e3:g} fF, interpolated in the kit's grid. Leakage is",
+             "cell_leakage_power, the mean over the states.",
              "",
              "## cnt_tspc beside the kit's sg13g2_dfrbp_1",
              "",
-             f"Delays and energies at input slew {REF_SLEW * 1e3:g} ps (20-80 %) and load {REF_LOAD * 1e3:g} fF,",
-             "interpolated in the kit's grid. Energy per toggle, for one clock cycle that",
-             "toggles Q: the mean of Q's rise and fall internal energy from the clock (the",
-             "whole cell's, on the edge that switches Q) plus the clock pin's energy on",
-             "the falling edge, which leaves Q as it is (mean of its states; for",
+             "cnt_tspc has no reset and no data input. It is the bare counter bit of",
+             "tspc16, whereas sg13g2_dfrbp_1 needs its Q_N wired to D to toggle. The",
+             "counter bit with readout is cnt_sh, below.",
+             "",
+             "Energy per toggle is the energy of one clock cycle that toggles Q. It is",
+             "the mean of Q's rise and fall internal energy from the clock (the whole",
+             "cell's, on the edge that switches Q), plus the clock pin's energy on the",
+             "falling edge, which leaves Q as it is (the mean of its states, for",
              "sg13g2_dfrbp_1 the states with D = !Q, as in a toggle). The kit's tables",
              "grow by about V^2/2 per unit of load on both edges, ours by about a tenth",
              "of that (the short-circuit current of a slower output edge): at 5 fF that",
-             "is 3.6 fJ (tt) more in the kit's figure. Leakage: cell_leakage_power, the",
-             "mean over the states.",
+             "is 3.6 fJ (tt) more in the kit's figure.",
              "",
              "| corner | cell | area um^2 | clock to Q rise ps | clock to Q fall ps | energy per toggle fJ | leakage pW |",
              "|---|---|---|---|---|---|---|"]
@@ -259,37 +250,38 @@ def datasheet(pdk_root, diagram=Path("build/doc/mode_diagram.md"), lib_dir=Path(
             lib = read(path)
             area, rise, fall, energy, leak = figures(lib, cell, clock, out, states, str(path))
             lines.append(f"| {name} | {cell} | {area:.2f} | {rise:.1f} | {fall:.1f} | {energy:.1f} | {leak:.0f} |")
-    lines += ["", "cnt_tspc's Q comes through a small output inverter (0.30 um) from QN, which",
+    lines += ["", "cnt_tspc's Q comes through a small output inverter (0.30 um) from QN. QN",
               "drives the next bit's CI in a chain and rises sooner:", ""]
     for name in ("tt", "ss"):
         lib = read(Path(lib_dir) / f"{corners[name].lib_name}.lib")
         _, rise, fall, _, _ = figures(lib, "cnt_tspc", "CI", "QN", ROWS[0][3], name)
         lines.append(f"- {name}: CI to QN rise {rise:.1f} ps, fall {fall:.1f} ps (same point).")
-    lines += ["", "cnt_tspc has no reset and no data input: it is the bare counter bit of",
-              "tspc16 (architecture, section 1); sg13g2_dfrbp_1 as a toggle needs its Q_N",
-              "wired to D. The counter bit with readout is cnt_sh, below.", ""]
+    lines += [""]
     lines += shift_section(corners, pdk_root, lib_dir) + tbuf_section(corners, pdk_root, lib_dir)
     lines += PROTOCOL.splitlines() + [""] + diagram_lines + [""]
     return "\n".join(lines)
 
 
 def sources(corners, lib_dir):
-    return [f"Figures from {', '.join(str(Path(lib_dir) / f'{corners[n].lib_name}.lib') for n in ('tt', 'ss'))}",
-            "(char/characterise.py at that corner on the netlist of `signoff extract`) and",
-            f"the kit's {', '.join(KIT_LIB.format(KIT_CORNER[n]).split('/')[-1] for n in ('tt', 'ss'))}."]
+    return [f"Our figures come from {' and '.join(str(Path(lib_dir) / f'{corners[n].lib_name}.lib') for n in ('tt', 'ss'))}",
+            "(char/characterise.py on the netlists of `signoff extract`), and the kit's from",
+            f"its own {' and '.join(KIT_LIB.format(KIT_CORNER[n]).split('/')[-1] for n in ('tt', 'ss'))}."]
 
 
 def shift_section(corners, pdk_root, lib_dir):
-    lines = ["## cnt_sh beside the kit's sg13g2_dfrbp_1", ""] + sources(corners, lib_dir) + [
+    lines = ["## cnt_sh beside the kit's sg13g2_dfrbp_1",
         "",
-        f"At input slew {REF_SLEW * 1e3:g} ps and load {REF_LOAD * 1e3:g} fF, as above. Count: cnt_sh with",
-        "LOAD = 0, clocked by CI; the kit's flip-flop as a toggle (Q_N to D). Shift:",
-        "cnt_sh with LOAD = 1, clocked by SCK; the kit's flip-flop taking D. Energy per",
-        "cycle: the mean of Q's rise and fall energy from the clock plus the clock",
-        "pin's falling-edge energy in the states that the cycle leaves (count: Q",
-        "either way, D = !Q for the kit's; shift: D = Q). Setup and hold of D to the",
-        "shift clock (the kit's: to CLK), the greater of D rising and falling, at",
-        f"{REF_SLEW * 1e3:g} ps on both pins. Leakage: cell_leakage_power, the mean over the states.",
+        "sg13g2_dfrbp_1 has a reset (RESET_B) and one clock. cnt_sh has no reset, and",
+        "LOAD selects one of its two clocks by the protocol below.",
+        "",
+        "In count mode cnt_sh has LOAD = 0 and is clocked by CI, and the kit's",
+        "flip-flop works as a toggle (Q_N to D). In shift mode cnt_sh has LOAD = 1 and",
+        "is clocked by SCK, and the kit's flip-flop takes D. Energy per cycle is the",
+        "mean of Q's rise and fall energy from the clock plus the clock pin's",
+        "falling-edge energy in the states that the cycle leaves (in count mode Q at",
+        "either level, with D = !Q for the kit's cell, and in shift mode D = Q). Setup",
+        "and hold are those of D to the shift clock (the kit's to CLK), each the",
+        f"greater of D rising and falling, at {REF_SLEW * 1e3:g} ps on both pins.",
         "",
         "| corner | cell | area um^2 | count: clock to Q rise ps | fall ps | energy fJ "
         "| shift: clock to Q rise ps | fall ps | energy fJ | setup ps | hold ps | leakage pW |",
@@ -301,21 +293,20 @@ def shift_section(corners, pdk_root, lib_dir):
             f = shift_row(read(path), names, str(path))
             lines.append(f"| {name} | {names['cell']} | {f[0]:.2f} | {f[1]:.1f} | {f[2]:.1f} | {f[3]:.1f} "
                          f"| {f[4]:.1f} | {f[5]:.1f} | {f[6]:.1f} | {f[7]:.0f} | {f[8]:.0f} | {f[9]:.0f} |")
-    return lines + ["", "sg13g2_dfrbp_1 has a reset (RESET_B) and one clock; cnt_sh has no reset, and",
-                    "its two clocks are picked by LOAD by the protocol below.", ""]
+    return lines + [""]
 
 
 def tbuf_section(corners, pdk_root, lib_dir):
-    lines = ["## col_tbuf beside the kit's sg13g2_ebufn_2", ""] + sources(corners, lib_dir) + [
+    lines = ["## col_tbuf beside the kit's sg13g2_ebufn_2",
         "",
-        f"At input slew {REF_SLEW * 1e3:g} ps and load {REF_LOAD * 1e3:g} fF. Enable: OE rising (the kit's",
-        "TE_B falling), Z from the rail opposite to A; rise and fall are Z's. Disable:",
-        "0 to Z and 1 to Z (cell_rise and cell_fall of the three_state_disable arc;",
-        "ours: the driving device's current down to 10 % of its value while on, with",
-        "Z held at vdd/2). Energy per A toggle: the mean of Z's rise and fall energy",
-        "from A. Z's capacitance: with the driver off (ours: charge over swing from",
-        "outside, OE = 0). Leakage: cell_leakage_power, the mean over the states (ours",
-        "with OE = 0: Z held at 0 and at vdd in turn).",
+        "Enable is OE rising (the kit's TE_B falling), with Z starting from the rail",
+        "opposite to A, and its rise and fall are Z's. Disable is 0 to Z and 1 to Z",
+        "(cell_rise and cell_fall of the three_state_disable arc). Ours runs until the",
+        "driving device's current is down to 10 % of its value while on, with Z held",
+        "at vdd/2. Energy per A toggle is the mean of Z's rise and fall energy from A.",
+        "Z's capacitance is taken with the driver off (ours as the charge over the",
+        "swing from outside, with OE = 0). Our leakage with OE = 0 is the mean of Z",
+        "held at 0 and at vdd in turn.",
         "",
         "| corner | cell | area um^2 | A to Z rise ps | fall ps | enable rise ps | fall ps "
         "| disable 0-Z ps | 1-Z ps | energy fJ | Z cap fF | leakage pW |",

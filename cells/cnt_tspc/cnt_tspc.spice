@@ -1,10 +1,4 @@
-* cnt_tspc: TSPC toggle bit of a ripple counter, with keepers, so that its
-* state holds with CI stopped at either level (architecture, sections 1 and 8).
-* The state is Z (Q = Z); it toggles on each rising CI. In a column, QN drives
-* the next bit's CI, so the chain counts up.
-* Written from the circuit, apart from the layout (never extracted from it).
-* Sizes from schematic runs while the cell was drawn (tt 1.20 V 25 C and ss
-* 1.08 V 125 C, 4-bit chain): see cells/cnt_tspc/README.md.
+* cnt_tspc: TSPC toggle bit with keepers
 .subckt cnt_tspc CI Q QN VDD VSS
 * stage 1: X = !Z while CI = 0 (clocked PMOS on the supply side)
 XP2 A1 CI VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1

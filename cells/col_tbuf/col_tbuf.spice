@@ -1,14 +1,4 @@
-* col_tbuf: three-state column driver (architecture, sections 1 and 2).
-* OE = 1 drives A onto Z, the column bus on its Metal3 track; OE = 0 turns
-* both output devices off and leaves Z floating. The output PMOS is driven by
-* NAND(A, OE) and the output NMOS by NOR(A, OEN): with OE = 0 the NAND holds
-* PG high and the NOR holds NG low whatever A does, and with A steady an OE
-* edge moves only the gate of the output device that agrees with Z, so Z
-* does not glitch.
-* Written from the circuit, apart from the layout (never extracted from it).
-* Sizes from schematic runs at tt 1.20 V 25 C and ss 1.08 V 125 C driving
-* the column bus (18.1 fF with Z beside OE; 11.4 fF since Z moved to 6.00 um):
-* see cells/col_tbuf/README.md.
+* col_tbuf: three-state column driver
 .subckt col_tbuf A OE Z VDD VSS
 * OEN = !OE
 XPI OEN OE VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1

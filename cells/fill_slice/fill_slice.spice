@@ -1,3 +1,3 @@
-* fill_slice: rails, wells and tap strips only; no device.
+* fill_slice: frame only, no device
 .subckt fill_slice VDD VSS
 .ends fill_slice

@@ -1,4 +1,4 @@
-// fill_slice: no function (rails, wells and tap strips only).
+// fill_slice: no function
 `celldefine
 module fill_slice ();
 endmodule

@@ -1,4 +1,4 @@
-// tap_slice: no function (well and substrate ties only).
+// tap_slice: no function
 `celldefine
 module tap_slice ();
 endmodule

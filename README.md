@@ -3,11 +3,31 @@
 Pitch-matched counter and protection slices for IHP SG13G2 pixel read-out.
 A detector team stacks the slices into a column: counter bits, the gate that
 turns a discriminator hit into a count, the column-bus driver, and the input
-and rail protection. Every slice is drawn by its own KLayout Python generator
-on a common frame (tech/slice_template.toml) and signed off with the kit's
-own DRC and LVS.
+and rail protection. Each slice is drawn by a KLayout Python generator of its
+own on a common frame (tech/slice_template.toml) and signed off with the
+PDK's DRC and LVS.
 
-## Two commands
+## Cells
+
+| cell | function | sites | transistors |
+|---|---|---|---|
+| tap_slice | ntap1 and ptap1 across the width, rails, free tracks | 29 | 0 |
+| fill_slice | rails, wells, tap strips and free tracks, no device | 29 | 0 |
+| cnt_tspc | TSPC toggle bit of a ripple counter, with keepers | 29 | 18 |
+| cnt_sh | counter bit with shift readout (toggles on CI while LOAD = 0, takes D on SCK while LOAD = 1) | 29 | 26 |
+| col_tbuf | three-state column driver (OE = 1 drives A onto the column bus Z) | 29 | 12 |
+
+Every slice has the same column pitch of 29 sites (13.92 um by 3.78 um,
+52.618 um2, the area of the kit's sg13g2_dfrbp_1). cnt_sh needs that width,
+and the template's [[widen]] row gives it to every slice.
+
+Each cell has a folder under cells/ with its schematic (NAME.spice, written
+from the circuit and never extracted from the layout), its Verilog function
+(NAME.v), its generator (NAME.py) and a README. layout/README.md says where
+each core comes from. A new bit cell is best started from a copy of
+cnt_tspc.py.
+
+## Building
 
     make          # sets up .venv if it is missing, builds every view into build/, then signs off
     make test     # builds, then runs pytest; ends with its "N passed" line
@@ -19,78 +39,71 @@ all. Then the rule table, the five slices and their LEF views are built,
 `signoff extract` writes the netlists that char/ characterises with ngspice
 at tt and ss into Liberty, and the Verilog models and the datasheet follow
 (about six minutes on 8 cores, most of it characterisation; doc/ci-times.md); `signoff run signoff/slices.toml`
-judges them (a few minutes, most of it the faults). `bash .ci/run` does what CI does: it installs what the
-machine lacks (Debian packages too), then `make build`, `make test` and
-`signoff run`, printing each step's minutes.
+judges them (a few minutes, most of it the faults).
 
-Other targets: `make build` (views only), `make signoff` (sign-off only),
-`make views` (copy the built technology file, LEF, Liberty, Verilog and
-datasheet to tech/, lef/, lib/, verilog/ and doc/datasheet.md for a commit), `make setup` (the venv only), `make clean`. Generators write only
-under build/; the committed views change only by `make views`, and signoff's
-rebuilt check compares them with their twins in build/.
+`bash .ci/run` does what CI does. It installs what the machine lacks
+(Debian packages too), then runs `make build`, `make test` and `signoff run`
+and prints the minutes of each step.
 
-## What it needs
+Other targets are `make build` (views only), `make signoff` (sign-off only),
+`make setup` (the venv only), `make clean` and `make views`. `make views`
+copies the built technology file, LEF, Liberty, Verilog and datasheet to
+tech/, lef/, lib/, verilog/ and doc/datasheet.md for a commit. Generators
+write only under build/, so the committed views change only through
+`make views`, and the sign-off's rebuilt check compares them with their
+copies in build/.
 
-- `python3.11` on PATH, and the package registry (PyPI) for the first
-  `make`, which fetches klayout, numpy, pytest and lclayout, and the build
-  backend setuptools for the editable install.
-- The kit at `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to /opt/pdk). The rule
-  table (build/rules.json) records a digest of every kit file it read, and
-  the generators refuse a table read from another kit: after the kit moves or
-  changes, `make` reads it again.
-- On PATH: `signoff` (the project's sign-off, which also writes the
+## Requirements
+
+- `python3.11` on PATH, and PyPI for the first `make`, which fetches
+  klayout, numpy, pytest and lclayout, and setuptools for the editable
+  install.
+- The PDK at `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to /opt/pdk). The
+  rule table (build/rules.json) records a digest of every kit file it read,
+  and the generators refuse a table read from another kit. After the kit
+  moves or changes, `make` reads it again.
+- On PATH: `signoff` (the project's sign-off tool, which also writes the
   extracted netlists that char/ characterises), `make`, `git`, `patch`,
-  `ngspice` (char/ and signoff), `klayout`, `magic`, `netgen` and `iverilog`
-  (which signoff drives).
+  `ngspice` (for char/ and signoff), and `klayout`, `magic`, `netgen` and
+  `iverilog`, which signoff drives.
 
-## Where the plan and the specification live
-
-The plan (architecture) and its design review are in the shared folder beside
-this checkout, ../shared, with the two papers behind the protection scheme.
-The locked specification is ../shared/lock: its copy in this checkout is
-signoff/slices.limits.toml (the corners, every [[spec]] row and goal), which
-nobody here edits, and signoff/pending, the open rows, which may only shrink
-or narrow. doc/review.md says where each design-review finding stands.
-
-## The verdict
+## Sign-off
 
 `signoff run signoff/slices.toml` judges the library against the locked
-specification; its last line decides, and only `SIGNOFF PASS` is signed off.
+specification. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off.
 Today the run ends `SIGNOFF OPEN`: drc, lvs, pex, lef, abutment, original,
 logic, liberty, arcs, rebuilt, lock and faults pass for the cells drawn so
 far, and everything else (the routed block, the spec rows of cells not built
 yet) fails on an item that stands, with its reason,
-in signoff/pending; CI prints that list. `SIGNOFF FAIL` means that an item failed that no open row
-covers: something that passed before broke, or a new item fails. Read the
-line `FAIL  CHECK` above it and build/signoff/slices/report.json.
+in signoff/pending; CI prints that list.
+`SIGNOFF FAIL` means that an item failed that no open row covers, because
+something that passed before broke or a new item fails. The `FAIL  CHECK`
+line above the verdict and build/signoff/slices/report.json name it.
 
-## Cells so far
+## Plan and specification
 
-| cell | what it is | sites | transistors |
-|---|---|---|---|
-| tap_slice | ntap1 and ptap1 across the width, rails, free tracks | 29 | 0 |
-| fill_slice | rails, wells, tap strips and free tracks, no device | 29 | 0 |
-| cnt_tspc | TSPC toggle bit of a ripple counter, with keepers | 29 | 18 |
-| cnt_sh | counter bit with shift readout: toggles on CI while LOAD = 0, takes D on SCK while LOAD = 1 | 29 | 26 |
-| col_tbuf | three-state column driver: OE = 1 drives A onto the column bus Z | 29 | 12 |
+The plan (architecture) and its design review are kept in the shared folder
+beside this checkout, ../shared, with the two papers behind the protection
+scheme. The locked specification is ../shared/lock. Its copy in this
+checkout is signoff/slices.limits.toml (the corners, every [[spec]] row and
+goal), which is never edited here, and signoff/pending, the open rows, which
+may only shrink or narrow. The review table in doc/design_review.rst says
+where each design-review finding stands.
 
-All slices share the column pitch, 29 sites (13.92 um by 3.78 um, 52.618
-um2, the area of the kit's sg13g2_dfrbp_1): cnt_sh needs it, and the
-template's [[widen]] row gives it to every slice (architecture, section 2).
+## Source tree
 
-Each cell has a folder under cells/ with its schematic (NAME.spice, written
-apart from the layout), its function (NAME.v), its generator (NAME.py) and a
-README. layout/README.md says where each core comes from; cnt_tspc.py is the
-example a new bit cell copies.
-
-## Where the code is
-
-- rules/: the rule table, read from the kit (build/rules.json) and the lclayout
-  technology file (build/tech/sg13g2_lclayout.py).
-- layout/: a package. template.py reads and checks the slice template,
+- rules/ reads the rule table from the kit (build/rules.json) and writes the
+  lclayout technology file (build/tech/sg13g2_lclayout.py).
+- layout/ is a package. template.py reads and checks the slice template,
   kit.py the rule table, frame.py draws what the template fixes, draw.py and
-  route.py the cores, lef.py the LEF views. Library code raises LayoutError
-  naming the file, key, cell or net; each command turns it into exit 1.
-- signoff/slices.toml: what signoff judges, and the faults planted in copies.
-- tests/: pytest; tests/cases/ holds inputs written here, tests/faults/ the
-  planted bugs.
+  route.py draw the cores, and lef.py writes the LEF views. Library code
+  raises LayoutError naming the file, key, cell or net, and each command
+  turns it into exit 1.
+- char/ holds the characterisation (char/README.md).
+- signoff/slices.toml lists what signoff judges and the faults planted in
+  copies.
+- doc/ holds the datasheet, the review table, the CI times and the
+  characterisation notes.
+- tests/ holds the pytest tests, with their inputs in tests/cases/ and the
+  planted bugs in tests/faults/.

@@ -1,55 +1,75 @@
 # cnt_tspc
 
-TSPC toggle bit of a ripple counter (architecture, sections 1 and 8). The
-state Z toggles on each rising CI; Q = Z and QN = !Z. In a column QN drives
-the next bit's CI, so the chain counts up. With CI stopped at either level
-the state holds: weak keepers hold every node that the plain 9-transistor
-TSPC stage leaves floating.
+cnt_tspc is the TSPC toggle bit of a ripple counter. Its state Z toggles on
+each rising CI, with Q = Z and QN = !Z. In a column QN drives the next bit's
+CI, so the chain counts up. The state holds with CI stopped at either level,
+because weak keepers hold every node that the plain 9-transistor TSPC stage
+leaves floating.
 
-- Pins, in the .subckt order: CI (input, Metal2 on the template's CI_IN
-  track), Q (output, Metal2 on the free track at x = 12.72 um), QN (output,
-  Metal2 on the CI_OUT track), VDD, VSS (Metal1 rails).
-- Width: the column pitch, 29 sites (13.92 um; the [[widen]] row that
-  cnt_sh set in tech/slice_template.toml). The core was drawn in a 20-site
-  slice, where it ended at x = 9.025 um; at the wider pitch it moves right
-  with the CI_IN track (by 4.32 um) and keeps the Metal2 keep-outs of the
-  left tracks' old places, so that it routes as drawn: its devices end at
-  x = 13.345 um (tests/test_generators.py), and every wire is the 20-site
-  wire moved (compared shape by shape while this was changed).
-- Transistors: 18 (sg13_lv_nmos and sg13_lv_pmos, L = 0.13 um but for the
-  keepers).
-- No reset. The Verilog model (cnt_tspc.v) starts at Q = 0; a bench presets
-  the count (architecture, section 8). signoff's logic check starts the
-  transistors there too: `start = {z = "0"}` in signoff/slices.toml, the
-  power-up state that Liberty takes as state 0.
-- Views: lef/cnt_tspc.lef; lib/slices_tt_1p20V_25C.lib and
-  lib/slices_ss_1p08V_125C.lib (char/, on the extracted netlist);
-  verilog/cnt_tspc.v (this function with specify delays from the tt
-  Liberty). doc/datasheet.md sets it beside the kit's sg13g2_dfrbp_1.
+The cell has no reset. At power-up the state node Z is low, which the
+Liberty takes as state 0, and the Verilog model (cnt_tspc.v) starts at
+Q = 0 to match. signoff's logic check starts the transistors there too
+(`start = {z = "0"}` in signoff/slices.toml). The testbenches preset the
+count.
+
+## Pins
+
+In .subckt order:
+
+| pin | direction | layer and track |
+|---|---|---|
+| CI | input | Metal2, the template's CI_IN track |
+| Q | output | Metal2, the free track at x = 12.72 um |
+| QN | output | Metal2, the CI_OUT track |
+| VDD, VSS | supply | Metal1 rails |
 
 ## Circuit (cnt_tspc.spice)
 
-| stage | devices | job |
+18 transistors, sg13_lv_nmos and sg13_lv_pmos, with L = 0.13 um except in
+the keepers.
+
+| stage | devices | function |
 |---|---|---|
-| 1 | P2 (CI), P1 (Z), N1 (Z) | X = !Z while CI = 0; the clocked PMOS sits on the supply side, which keeps CI's edge from coupling into X |
-| 2 | P3 (CI), N2 (X), N3 (CI) | Y precharged while CI = 0; pulled low on rising CI if X = 1 |
+| 1 | P2 (CI), P1 (Z), N1 (Z) | X = !Z while CI = 0 |
+| 2 | P3 (CI), N2 (X), N3 (CI) | Y precharged while CI = 0, pulled low on rising CI if X = 1 |
 | 3 | P4 (Y), N5 (Y), N4 (CI) | Z = !Y while CI = 1 |
 | out | P6, N6 (Z); P7, N7 (QN) | QN = !Z, Q = !QN |
 | keepers | PKY, NKY (Z); NKX (Y); PKZ, NKZ (QN) | Y at either level and X low while CI = 1, Z while CI = 0 |
 
+In stage 1 the clocked PMOS is placed on the supply side to keep CI's edge
+from coupling into X.
+
 NKY returns through N4 (node C3) and NKX through N3 (node B2), so both are
 active only while CI = 1. On one shared node they would join Y and X through
-two keepers while CI = 0, a standing current. NKX is gated by Y, so it turns
-itself off as Y falls on the evaluating edge.
+two keepers while CI = 0 and draw a standing current. NKX is gated by Y, so
+it turns itself off as Y falls on the evaluating edge.
 
-## What was run on it here
+## Layout (cnt_tspc.py)
 
-- Drawn, DRC, LVS, abutment, Liberty: `signoff run signoff/slices.toml`
-  (drc, lvs, pex, lef, abutment, original, logic, liberty and arcs pass);
-  doc/ci-times.md names the run.
-- Count hold: benches/hold.sp, the row hold_cnt_tspc: no bit lost after
-  1 ms at 125 C with CI stopped high or low, from either state, at tt and
-  ss, on the extracted netlist (doc/characterisation.md).
+The slice is the column pitch wide, 29 sites (13.92 um), the [[widen]] row
+that cnt_sh set in tech/slice_template.toml. The core was drawn in a 20-site
+slice, where it ended at x = 9.025 um. At the wider pitch it moves right
+with the CI_IN track (by 4.32 um) and keeps the Metal2 keep-outs of the left
+tracks' old places, so it routes as drawn. Its devices now end at
+x = 13.345 um (tests/test_generators.py), and every wire is the 20-site wire
+moved (compared shape by shape while this was changed). layout/README.md
+describes how the core is drawn and routed.
+
+## Views
+
+- lef/cnt_tspc.lef
+- lib/slices_tt_1p20V_25C.lib and lib/slices_ss_1p08V_125C.lib, from char/
+  on the extracted netlist
+- verilog/cnt_tspc.v, the function with specify delays from the tt Liberty
+- doc/datasheet.md, which sets the cell beside the kit's sg13g2_dfrbp_1
+
+## Verification
+
+- `signoff run signoff/slices.toml`: drc, lvs, pex, lef, abutment, original,
+  logic, liberty and arcs pass. doc/ci-times.md names the run.
+- Count hold (benches/hold.sp, the row hold_cnt_tspc): no bit is lost after
+  1 ms at 125 C with CI stopped high or low, from either state, at tt and ss,
+  on the extracted netlist (doc/characterisation.md).
 - Sizing and the keeper topology came from ngspice runs of the schematic
   netlist in a scratch folder while the cell was drawn (the decks were not
   kept): a 4-bit

@@ -1,11 +1,15 @@
 # fill_slice
 
-The frame alone: rails, NWell and pSD bands, the ntap1 and ptap1 strips
-under the rails, and the template's tracks left free. It fills a gap in a
-column or a row.
+fill_slice is the frame alone: rails, NWell and pSD bands, the ntap1 and
+ptap1 strips under the rails, and the template's tracks left free. It fills
+a gap in a column or a row. It is the column pitch wide, 29 sites (13.92 um,
+tech/slice_template.toml), and holds no transistor. Its LEF class is CORE
+SPACER.
 
-- Pins: VDD, VSS (Metal1 rails).
-- Width: the column pitch, 29 sites (13.92 um; tech/slice_template.toml).
-- Transistors: 0. LEF class CORE SPACER.
-- Liberty (lib/, by char/): its area and the supply pins VDD and VSS as
-  pg_pins, dont_use, leakage 0 (its extracted netlist holds no device).
+| pin | direction | layer |
+|---|---|---|
+| VDD, VSS | supply | Metal1 rails |
+
+Its Liberty (lib/, from char/) holds its area, the supply pins VDD and VSS
+as pg_pins, dont_use and a leakage of 0, because its extracted netlist holds
+no device.
