@@ -46,7 +46,7 @@ KIT_FILES := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_d
                $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
                $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef)
 
-.PHONY: all build views test test-rules signoff setup clean FORCE
+.PHONY: all build views test test-rules check-template signoff setup clean FORCE
 .DELETE_ON_ERROR:
 
 all: build signoff
@@ -132,6 +132,10 @@ test: build
 # the rule-table test alone (signoff's [[fault]] rule_value_changed runs it)
 test-rules: build/rules.json
 	$(PY) -m pytest tests/test_rule_table.py
+
+# the slice template against the kit's rules (signoff's [[fault]] band_below_nwc runs it)
+check-template: build/rules.json
+	$(PY) -m layout.template_check
 
 signoff: build
 	signoff run signoff/slices.toml

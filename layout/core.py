@@ -1,11 +1,6 @@
-"""What the bit cells' generators share (cells/cnt_tspc, cnt_sh, col_tbuf):
-the frame with the rule values a core draws with, the rails as the router's
-VSS and VDD shapes, terminals, and gate contacts. A generator subclasses
-Core and adds its rows, gate lines, pins and wiring (cells/cnt_tspc/cnt_tspc.py
-is the example).
-"""
+"""What the bit cells' generators share: frame, rule values, rows and gate contacts."""
 
-from .draw import ROUTE_GRID, draw_row, place_columns, snap_out
+from .draw import ROUTE_GRID, check_gates, draw_row, place_columns, snap_out
 from .frame import Frame
 
 
@@ -17,15 +12,21 @@ def on_route_grid(v):
 class Core:
     """A bit cell being drawn: its frame, rule values and each net's terminals.
     The subclass sets PMOS and NMOS (its rows, layout/draw.py) and, for
-    supply_cont_span, VDD_CONT_FROM and VSS_CONT_TO (um)."""
+    supply_cont_span, VDD_CONT_FROM and VSS_CONT_TO (um). A generator
+    subclasses Core and adds its gate lines, pins and wiring
+    (cells/cnt_tspc/cnt_tspc.py is the example)."""
 
     PMOS = NMOS = VDD_CONT_FROM = VSS_CONT_TO = None
 
     def __init__(self, cell, tpl=None):
         """TPL: a slice template dict (default: tech/slice_template.toml)."""
         self.frame = Frame(cell, tpl=tpl)
-        self.frame.draw()
         kit = self.frame.kit
+        for row, key, model in ((self.PMOS, "pmos_activ_y", "sg13_lv_pmos"),
+                                (self.NMOS, "nmos_activ_y", "sg13_lv_nmos")):
+            band = self.frame.tpl["bands"][key]
+            check_gates(kit, cell, row, (f"bands.{key}", band), model)
+        self.frame.draw()
         self.cv = self.frame.cv
         # Rule values used below (um), each bound once.
         self.gate_extension = kit.rule("Gat.c")      # GatPoly past Activ

@@ -1,10 +1,4 @@
-"""Drawing helpers for the slice generators (architecture, section 5).
-
-Every rule value comes from build/rules.json (layout/kit.py) and every
-layer number from the kit's layer map through the same file. Lengths are um;
-the layout's database unit is 1 nm. A coordinate off the kit's drawing grid is
-an error, never rounded silently.
-"""
+"""Canvas, contacts and transistor rows of the slice generators, in um."""
 
 import math
 import os
@@ -124,6 +118,37 @@ def snap_down(value, grid):
 #   ("break",)                    the diffusion ends; the next item starts a new one
 # Gates of both rows that share a column share its x; a column's gates in the
 # two rows share one GatPoly line when place_columns is told they are one net.
+
+
+def check_gates(kit, cell, row, band, model):
+    """Every gate of ROW is a MODEL device that the kit allows and that fits
+    its band: W at least Act.a, L at least Gat.a, both on the drawing grid,
+    and W at most the height of BAND (key, (y low, y high) um)."""
+    key, (low, high) = band
+    height = round(high - low, 6)
+    least_w, least_l = kit.rule("Act.a"), kit.rule("Gat.a")
+    problems = []
+    for item in row:
+        if item[0] != "g":
+            continue
+        if len(item) < 5:
+            problems.append(f"gate {item} has no W and L")
+            continue
+        name, sizes = item[2], (("W", item[3], "Act.a", least_w), ("L", item[4], "Gat.a", least_l))
+        for size, value, rule, least in sizes:
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                problems.append(f"{name} ({model}) {size} {value!r} is not a number")
+            elif value < least - 1e-9:
+                problems.append(f"{name} ({model}) {size} {value} um is below {rule} {least} um, "
+                                f"the least {size} of {model}")
+            elif not on_grid(value, kit.grid):
+                problems.append(f"{name} ({model}) {size} {value} um is off the {kit.grid} um grid")
+        width = item[3]
+        if isinstance(width, (int, float)) and not isinstance(width, bool) and width > height + 1e-9:
+            problems.append(f"{name} ({model}) W {width} um does not fit its band {key} "
+                            f"[{low}, {high}], {height} um high")
+    if problems:
+        raise LayoutError(f"{cell}: " + "; ".join(problems))
 
 
 def region_width(kit, left_w, right_w, height, contacted):

@@ -1,9 +1,7 @@
-"""The slice frame: what tech/slice_template.toml fixes (architecture, section 2).
+"""The slice frame: rails, taps, wells, pins and the checks of a drawn slice."""
 
-Rails, ntap1 and ptap1 strips, NWell and pSD bands, the boundary, the pins on
-the reserved tracks, and the checks that a core keeps those tracks free and
-fits the width. Every number comes from the template or from build/rules.json.
-"""
+import tomllib
+from pathlib import Path
 
 import klayout.db as db
 
@@ -16,6 +14,37 @@ from .template import TRACK_LAYERS, setback, sites, track_layer, width
 # Min space of each track layer: the band around a track kept free (kit rule names).
 TRACK_SPACE = {"Metal2": "M2.b", "Metal3": "M3.b", "TopMetal1": "TM1.b"}
 
+ROOT = Path(__file__).resolve().parent.parent
+LIBRARY = ROOT / "signoff" / "slices.toml"     # [library] cells
+CELLS = ROOT / "cells"
+
+
+def library_cells(library=LIBRARY):
+    """The library's cell list, [library] cells of LIBRARY."""
+    if not library.is_file():
+        raise LayoutError(f"{library} is missing: it holds the library's cell list")
+    try:
+        cells = tomllib.loads(library.read_text())["library"]["cells"]
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
+        raise LayoutError(f"{library} is garbled: {err}") from None
+    except (KeyError, TypeError):
+        raise LayoutError(f"{library} has no [library] cells") from None
+    if not (isinstance(cells, list) and cells and all(isinstance(c, str) for c in cells)):
+        raise LayoutError(f"{library}: [library] cells {cells!r} is not a list of cell names")
+    return cells
+
+
+def check_cell_name(cell, library=LIBRARY, cells=CELLS):
+    """CELL is in the library's cell list and has a folder of its own."""
+    listed = cell in library_cells(library)
+    folder = Path(cells) / str(cell)
+    if listed and folder.is_dir():
+        return
+    faults = [] if listed else [f"is not in the library's cell list ({library}, [library] cells)"]
+    if not folder.is_dir():
+        faults.append(f"has no folder {folder}")
+    raise LayoutError(f"cell {cell!r} {' and '.join(faults)}")
+
 
 class Frame:
     """A slice being drawn: the canvas, the template and its width."""
@@ -23,6 +52,7 @@ class Frame:
     def __init__(self, cell, kit=None, tpl=None):
         """TPL: a template dict (default: tech/slice_template.toml), checked
         here against KIT (default: build/rules.json)."""
+        check_cell_name(cell)
         self.kit = kit or Kit()
         if tpl is None:
             self.tpl = template.load(template.TEMPLATE, self.kit)
@@ -87,8 +117,8 @@ class Frame:
 
     def track_pin(self, net, track, y1, y2):
         """NET's pin on a reserved vertical track from y1 to y2 (um), kept the
-        track's setback from the top and bottom edges (design review, A4).
-        Wires to it are the core's (layout/route.py)."""
+        track's setback from the top and bottom edges. Wires to it are the
+        core's (layout/route.py)."""
         layer = track_layer(self.tpl, track)
         sb = setback(self.tpl, track)
         if y1 < sb - 1e-9 or y2 > self.h - sb + 1e-9:
@@ -104,7 +134,7 @@ class Frame:
     # -- checks --------------------------------------------------------------
     def check_tracks_free(self):
         """Every reserved track is free of the slice's own metal on its layer
-        but for the pin on it (architecture, section 2)."""
+        but for the pin on it."""
         for layer in TRACK_LAYERS:
             metal = self.cv.region(layer)
             pins = db.Region()

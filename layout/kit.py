@@ -1,11 +1,4 @@
-"""The kit's numbers as the layout code reads them: build/rules.json.
-
-rules/rule_table.py writes the table from the kit under PDK_ROOT and records
-the SHA-256 of each kit file it read and of its own content (rules/digest.py).
-Kit() refuses a table whose content was changed after it was written, or
-that was read from kit files other than those under PDK_ROOT now, naming the
-rule or the file. Lengths are um.
-"""
+"""The kit's numbers as the layout code reads them, from build/rules.json."""
 
 import json
 import os
@@ -16,7 +9,7 @@ from rules.digest import DIGEST_KEY, file_sha256, table_sha256
 from .errors import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
-REBUILD = "run `make build/rules.json` (rules/rule_table.py)"
+BUILT = ROOT / "build" / "rules.json"
 FIELDS = ("grid_um", "layers", "rules", "sites", "deck", "kit_files", DIGEST_KEY)
 
 
@@ -24,6 +17,16 @@ def on_grid(value, grid):
     """VALUE (um) is a whole number of GRID steps."""
     steps = value / grid
     return abs(steps - round(steps)) < 1e-6
+
+
+def rebuild(path):
+    """How to write the table at PATH again from the kit.
+
+    make goes by file times alone, so a kit file put back with its older
+    time leaves the table looking newer; the command removes it first."""
+    if path.resolve() == BUILT:
+        return "rebuild it with `rm -f build/rules.json && make build/rules.json`"
+    return f"rebuild it with `python -m rules.rule_table --pdk-root $PDK_ROOT --out {path.parent}`"
 
 
 def pdk_root():
@@ -37,13 +40,15 @@ def _number(value, where):
 
 
 class Kit:
-    """Rule values, layer numbers and sites of the kit, from build/rules.json."""
+    """Rule values, layer numbers and sites of the kit, from build/rules.json.
+    A table whose content was edited, or that was read from other kit files
+    than those under PDK_ROOT now, is refused."""
 
     def __init__(self, path=None):
-        path = Path(path or os.environ.get("RULES_JSON", ROOT / "build" / "rules.json"))
+        path = Path(path or os.environ.get("RULES_JSON", BUILT))
         self.path = path
         if not path.is_file():
-            raise LayoutError(f"{path} is missing: {REBUILD}")
+            raise LayoutError(f"{path} is missing: {rebuild(path)}")
         try:
             table = json.loads(path.read_text())
         except (OSError, UnicodeDecodeError, json.JSONDecodeError) as err:
@@ -52,7 +57,7 @@ class Kit:
             raise LayoutError(f"{path} is garbled: not a JSON object")
         for field in FIELDS:
             if field not in table:
-                raise LayoutError(f"{path} lacks the key {field!r}: {REBUILD}")
+                raise LayoutError(f"{path} lacks the key {field!r}: {rebuild(path)}")
         self._check_kit_files(table)
         self._check_content(table)
         self.grid = _number(table["grid_um"], f"{path}: grid_um")
@@ -68,15 +73,15 @@ class Kit:
         root = pdk_root()
         files = table["kit_files"]
         if not isinstance(files, dict) or not files:
-            raise LayoutError(f"{self.path}: kit_files lists no kit file: {REBUILD}")
+            raise LayoutError(f"{self.path}: kit_files lists no kit file: {rebuild(self.path)}")
         for rel, digest in sorted(files.items()):
             kit_file = root / rel
             if not kit_file.is_file():
                 raise LayoutError(f"{self.path} was read from {rel}, which is missing under "
-                                  f"PDK_ROOT={root}: {REBUILD}")
+                                  f"PDK_ROOT={root}: {rebuild(self.path)}")
             if file_sha256(kit_file) != digest:
                 raise LayoutError(f"{self.path} was read from another {rel} than the one under "
-                                  f"PDK_ROOT={root}: {REBUILD}")
+                                  f"PDK_ROOT={root}: {rebuild(self.path)}")
 
     def _check_content(self, table):
         """The table's content is what rules/rule_table.py wrote; an edited rule
@@ -93,9 +98,9 @@ class Kit:
             if key in kit_values and entry.get("value") != kit_values[key]:
                 raise LayoutError(f"{self.path}: rule {name} is {entry.get('value')!r} um, but the "
                                   f"kit's {key} is {kit_values[key]!r}: the table was edited after "
-                                  f"rules/rule_table.py wrote it; {REBUILD}")
+                                  f"rules/rule_table.py wrote it; {rebuild(self.path)}")
         raise LayoutError(f"{self.path}: its content differs from its {DIGEST_KEY}: the table was "
-                          f"edited after rules/rule_table.py wrote it; {REBUILD}")
+                          f"edited after rules/rule_table.py wrote it; {rebuild(self.path)}")
 
     def rule(self, name):
         if name not in self.rules:

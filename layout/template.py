@@ -1,12 +1,4 @@
-"""The slice template, tech/slice_template.toml (architecture, section 2): the
-one reader and checker that every generator, the LEF writer, the template
-check and the rule table use.
-
-parse(path)       the TOML as it stands, nothing checked
-read(path)        the template as a dict, its keys and kinds of value checked
-                  (no kit needed: the rule table reads it before rules.json exists)
-load(path, kit)   read() plus the checks against the kit's rules and CoreSite
-problems(...)     every problem, one string each, naming its key
+"""Reader and checks of the slice template, tech/slice_template.toml.
 
 A problem raises LayoutError naming the file and the key. Lengths are um.
 """
@@ -40,12 +32,12 @@ TRACK_LAYERS = ("Metal2", "Metal3", "TopMetal1")
 GRID_KEYS = ("pitch", "offset", "width")
 WIDEN_KEYS = {"cell": "str", "sites": "int", "reason": "str"}
 
-# Least pin setback from the top and bottom edges, um (design review, finding A4).
+# Least pin setback from the top and bottom edges, um
 REVIEW_SETBACK = {"chain": 0.31, "Metal2": 0.14, "Metal3": 0.14, "TopMetal1": 0.82}
 # Min width and min space of each track layer (kit rule names).
 WIDTH_SPACE = {"Metal2": ("M2.a", "M2.b"), "Metal3": ("M3.a", "M3.b"),
                "TopMetal1": ("TM1.a", "TM1.b")}
-# Each pair of chain tracks is adjacent, one Metal2 pitch apart (architecture, section 2).
+# Chain track pairs, one Metal2 pitch apart
 CHAIN_PAIRS = (("D_IN", "D_OUT"), ("CI_IN", "CI_OUT"))
 EPS = 1e-6
 
@@ -80,10 +72,13 @@ def shape_problems(tpl):
     problems = []
     if "widen" not in tpl:
         problems.append("widen: missing (the list of [[widen]] rows)")
+    for table in sorted(set(tpl) - set(REQUIRED) - {"widen"}):
+        problems.append(f"{table}: unknown key (the template has {', '.join(REQUIRED)}, widen)")
     for table, keys in REQUIRED.items():
         if not isinstance(tpl.get(table), dict):
             problems.append(f"[{table}]: missing")
             continue
+        problems += unknown_keys(tpl[table], keys, table)
         for k, kind in keys.items():
             if k not in tpl[table]:
                 problems.append(f"{table}.{k}: missing")
@@ -94,6 +89,7 @@ def shape_problems(tpl):
     if problems:
         return problems
     for layer in TRACK_LAYERS:
+        problems += unknown_keys(tpl["grid"][layer], GRID_KEYS, f"grid.{layer}")
         for k in GRID_KEYS:
             if k not in tpl["grid"][layer]:
                 problems.append(f"grid.{layer}.{k}: missing")
@@ -117,6 +113,12 @@ def shape_problems(tpl):
     return problems
 
 
+def unknown_keys(table, known, where):
+    """A problem for each key of TABLE that is not in KNOWN."""
+    return [f"{where}.{k}: unknown key ({where} has {', '.join(known)})"
+            for k in sorted(set(table) - set(known))]
+
+
 def widen_problems(tpl):
     """Each [[widen]] row has exactly cell, sites (more than size.sites) and reason."""
     rows = tpl["widen"]
@@ -128,8 +130,7 @@ def widen_problems(tpl):
         if not isinstance(row, dict):
             problems.append(f"{where}: {row!r} is not a table")
             continue
-        for k in sorted(set(row) - set(WIDEN_KEYS)):
-            problems.append(f"{where}.{k}: unknown key (a widen row has {', '.join(WIDEN_KEYS)})")
+        problems += unknown_keys(row, WIDEN_KEYS, where)
         for k, kind in WIDEN_KEYS.items():
             if k not in row:
                 problems.append(f"{where}.{k}: missing")
@@ -264,7 +265,59 @@ def kit_problems(tpl, kit):
         problems.append(f"core.gate_pitch: {core['gate_pitch']} um is below Gat.a + Cnt.a + "
                         f"2 * Cnt.f = {round(gate_least, 6)} (a contacted source between gates)")
 
-    return problems + off_grid(tpl, kit.grid)
+    return problems + band_problems(tpl, kit) + off_grid(tpl, kit.grid)
+
+
+# Each device band and tap strip against the wells and implants: the strip
+# or band, "inside" or "apart from" which band, by which kit rule.
+BAND_RULES = (
+    ("bands.pmos_activ_y", "inside", "wells.nwell_y", "NW.c", "NWell enclosure of P+Activ"),
+    ("bands.pmos_activ_y", "inside", "wells.psd_pmos_y", "pSD.c", "pSD enclosure of P+Activ in NWell"),
+    ("bands.pmos_activ_y", "inside", "wells.psd_pmos_y", "pSD.i", "pSD enclosure of a PFET gate"),
+    ("bands.nmos_activ_y", "apart", "wells.nwell_y", "NW.d", "NWell space to N+Activ"),
+    ("bands.nmos_activ_y", "apart", "wells.psd_ptap_y", "pSD.d", "pSD space to N+Activ in PWell"),
+    ("bands.nmos_activ_y", "apart", "wells.psd_pmos_y", "pSD.d", "pSD space to N+Activ in PWell"),
+    ("bands.nmos_activ_y", "apart", "wells.psd_ptap_y", "pSD.j", "pSD space to an NFET gate"),
+    ("bands.nmos_activ_y", "apart", "wells.psd_pmos_y", "pSD.j", "pSD space to an NFET gate"),
+    ("taps.ntap_activ_y", "inside", "wells.nwell_y", "NW.e", "NWell enclosure of an NWell tie"),
+    ("taps.ntap_activ_y", "apart", "wells.psd_pmos_y", "pSD.d1", "pSD space to N+Activ in NWell"),
+    ("taps.ntap_activ_y", "apart", "wells.psd_ptap_y", "pSD.d1", "pSD space to N+Activ in NWell"),
+    ("taps.ptap_activ_y", "inside", "wells.psd_ptap_y", "pSD.c1", "pSD enclosure of P+Activ in PWell"),
+    ("taps.ptap_activ_y", "apart", "wells.nwell_y", "NW.f", "NWell space to a substrate tie"),
+)
+ACTIV_BANDS = ("taps.ptap_activ_y", "bands.nmos_activ_y", "bands.pmos_activ_y", "taps.ntap_activ_y")
+
+
+def band_problems(tpl, kit):
+    """The device bands and tap strips held against the kit's well, implant
+    and Activ spacing rules (BAND_RULES, and Act.b between any two)."""
+    def span(key):
+        table, name = key.split(".")
+        return tpl[table][name]
+
+    problems = []
+    for key, how, other, rule, what in BAND_RULES:
+        (lo, hi), (other_lo, other_hi), need = span(key), span(other), kit.rule(rule)
+        if how == "inside":
+            edges = ((0, lo, round(lo - other_lo, 6), "above", 0, other_lo),
+                     (1, hi, round(other_hi - hi, 6), "below", 1, other_hi))
+        elif lo + hi < other_lo + other_hi:   # below the other band
+            edges = ((1, hi, round(other_lo - hi, 6), "below", 0, other_lo),)
+        else:
+            edges = ((0, lo, round(lo - other_hi, 6), "above", 1, other_hi),)
+        for index, y, gap, side, other_index, other_y in edges:
+            if gap < need - EPS:
+                problems.append(f"{key}[{index}]: {y} um is {gap} um {side} {other}[{other_index}] "
+                                f"{other_y} um, less than {rule} {need} um ({what})")
+    space = kit.rule("Act.b")
+    for i, key in enumerate(ACTIV_BANDS):
+        for other in ACTIV_BANDS[i + 1:]:
+            (lo, hi), (other_lo, other_hi) = span(key), span(other)
+            gap = round(max(other_lo - hi, lo - other_hi), 6)
+            if gap < space - EPS:
+                problems.append(f"{key} {lo}..{hi} um and {other} {other_lo}..{other_hi} um are "
+                                f"{gap} um apart, less than Act.b {space} um (Activ space)")
+    return problems
 
 
 def off_grid(tpl, grid, key=""):
@@ -288,8 +341,8 @@ def off_grid(tpl, grid, key=""):
 
 def pitch_sites(tpl):
     """Sites of the column pitch: size.sites, or the widest [[widen]] row.
-    All slices of one column share it (architecture, section 2: one pitch
-    for the first release), so a row that widens one cell widens every slice."""
+    Every slice of a column takes the one pitch, so a row that widens one
+    cell widens them all."""
     return max([tpl["size"]["sites"]] + [row["sites"] for row in tpl["widen"]])
 
 

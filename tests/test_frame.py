@@ -1,7 +1,9 @@
 """The frame's own checks (layout/frame.py): a core past the slice's width
 stops with the width it needs; a reserved track taken by a slice's own metal
-stops naming the track; the pin setback is enforced when a pin is drawn.
-Each stop is a LayoutError whose message names the cause."""
+stops naming the track; the pin setback is enforced when a pin is drawn; a
+cell name not in the library's cell list or without a folder of its own
+stops the generator. Each stop is a LayoutError whose message names the cause."""
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from layout.errors import LayoutError
-from layout.frame import Frame
+from layout.frame import CELLS, LIBRARY, Frame, check_cell_name
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -82,3 +84,55 @@ def test_pin_metal_reaching_the_next_track_stops():
     f.track_pin("CI", "CI_IN", 1.0, 2.0)
     f.cv.box("Metal2", x - 0.40, 1.4, x, 1.6)   # into CI_OUT's band, 0.48 um away
     assert "reserved track CI_OUT" in stops(f.check_tracks_free)
+
+
+# ------------------------------------------------------------ cell names
+
+def test_misspelt_cell_names_the_list_and_the_folder():
+    err = stops(Frame, "cnt_tpsc")
+    assert err == (f"cell 'cnt_tpsc' is not in the library's cell list ({LIBRARY}, [library] "
+                   f"cells) and has no folder {CELLS / 'cnt_tpsc'}"), err
+
+
+def test_listed_cell_without_a_folder(tmp_path):
+    library = tmp_path / "slices.toml"
+    library.write_text('[library]\ncells = ["fill_slice", "col16"]\n')
+    err = stops(check_cell_name, "col16", library)
+    assert err == f"cell 'col16' has no folder {CELLS / 'col16'}", err
+    check_cell_name("fill_slice", library)
+
+
+def test_folder_of_a_cell_not_listed(tmp_path):
+    library = tmp_path / "slices.toml"
+    library.write_text('[library]\ncells = ["tap_slice"]\n')
+    err = stops(check_cell_name, "fill_slice", library)
+    assert err == f"cell 'fill_slice' is not in the library's cell list ({library}, [library] cells)", err
+
+
+@pytest.mark.parametrize("text,words", [
+    (None, "is missing"),
+    ("[library\ncells = []\n", "is garbled"),
+    ('[cell]\nname = "fill_slice"\n', "has no [library] cells"),
+    ('[library]\ncells = "fill_slice"\n', "is not a list of cell names"),
+])
+def test_library_list_missing_or_garbled(tmp_path, text, words):
+    library = tmp_path / "slices.toml"
+    if text is not None:
+        library.write_text(text)
+    err = stops(check_cell_name, "fill_slice", library)
+    assert str(library) in err and words in err, err
+
+
+def test_generator_with_a_misspelt_name_exits_1(tmp_path):
+    """fill_slice.py naming its frame fill_slcie: exit 1 naming both, no GDS."""
+    source = (ROOT / "cells" / "fill_slice" / "fill_slice.py").read_text()
+    assert source.count('Frame("fill_slice")') == 1
+    script = tmp_path / "fill_slice.py"
+    script.write_text(source.replace('Frame("fill_slice")', 'Frame("fill_slcie")'))
+    out = tmp_path / "fill_slice.gds"
+    proc = subprocess.run([sys.executable, str(script), str(out)], cwd=ROOT,
+                          env=dict(os.environ, PYTHONPATH=str(ROOT)),
+                          capture_output=True, text=True, timeout=120)
+    assert proc.returncode == 1, proc.stderr
+    assert proc.stderr.startswith("error: cell 'fill_slcie' is not in the library's cell list")
+    assert str(CELLS / "fill_slcie") in proc.stderr and not out.exists()

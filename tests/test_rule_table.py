@@ -556,8 +556,29 @@ def test_template_key_missing(tmp_path):
                  str(variant), "core.gate_pitch")
 
 
-def test_uneven_transistor_bands_are_refused(tmp_path):
+def pmos_top_variant(tmp_path, top):
+    """The committed template with bands.pmos_activ_y[1] set to TOP um,
+    its other values as they are."""
+    text = TEMPLATE.read_text()
+    low = tomllib.loads(text)["bands"]["pmos_activ_y"][0]
+    text, count = re.subn(r"^pmos_activ_y = \[[^\]]*\]", f"pmos_activ_y = [{low}, {top}]", text,
+                          flags=re.M)
+    assert count == 1
+    path = tmp_path / "slice_template.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("step", [0.0, 0.005, -0.005])
+def test_uneven_transistor_bands_are_refused(tmp_path, step):
+    """The PMOS band's top edge as far below size.height as the NMOS band's
+    bottom edge is above 0 passes; one grid step either way fails."""
+    tpl = tomllib.loads(TEMPLATE.read_text())
+    even = round(tpl["size"]["height"] - tpl["bands"]["nmos_activ_y"][0], 6)
+    variant = pmos_top_variant(tmp_path, round(even + step, 6))
     out = tmp_path / "out"
-    variant = template_variant(tmp_path, ("pmos_activ_y = [2.06, 3.30]", "pmos_activ_y = [2.06, 3.25]"))
-    assert_fails(run("--out", out, "--template", variant, env_pdk_root=kit_root()), out,
-                 str(variant), "bands.nmos_activ_y[0]", "bands.pmos_activ_y[1]")
+    result = run("--out", out, "--template", variant, env_pdk_root=kit_root())
+    if step == 0.0:
+        assert result.returncode == 0, result.stderr
+        return
+    assert_fails(result, out, str(variant), "bands.nmos_activ_y[0]", "bands.pmos_activ_y[1]")

@@ -4,9 +4,11 @@ named, before a generator or the LEF writer draws anything.
 
 Cases: the height off the VDD rail and off the kit's CoreSite (4.00 um, and
 one grid step past 3.78); a [[widen]] row with a misspelt or missing key or a
-site count that does not widen; size.sites as a string, read by the LEF
-writer; a missing and a garbled file. Each variant is the committed template
-with one change, written to tmp_path.
+site count that does not widen; an unknown key in each other table (issue
+'Repairs from the second review': `active_inset` beside the real
+`activ_inset` was ignored); size.sites as a string, read by the LEF writer;
+a missing and a garbled file. Each variant is the committed template with
+one change, written to tmp_path.
 """
 
 import re
@@ -91,6 +93,45 @@ def test_height_off_the_vdd_rail(tmp_path, kit):
 def test_site_width_off_the_kit_site(tmp_path, kit):
     path = variant(tmp_path, "site_width = 0.48", "site_width = 0.485")
     refused(path, kit, "size.site_width", "CoreSite width 0.48")
+
+
+def with_line(tmp_path, header, line):
+    """The committed template with LINE added under the table header HEADER
+    ("[taps]"), or a new table when HEADER is not in it."""
+    lines = TEXT.splitlines()
+    heads = [i for i, text in enumerate(lines) if text.split("#")[0].strip() == header]
+    assert len(heads) <= 1, header
+    if heads:
+        lines.insert(heads[0] + 1, line)
+    else:
+        lines += ["", header, line]
+    path = tmp_path / "slice_template.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("header,line,key", [
+    ("[taps]", "active_inset = 0.0", "taps.active_inset"),
+    ("[size]", "sitse = 20", "size.sitse"),
+    ("[rails]", "layers = \"Metal1\"", "rails.layers"),
+    ("[wells]", "nwell_past_sides = 0.24", "wells.nwell_past_sides"),
+    ("[bands]", "pmos_actv_y = [2.06, 3.30]", "bands.pmos_actv_y"),
+    ("[core]", "gate_pitches = 0.96", "core.gate_pitches"),
+    ("[setback]", "Metal4 = 0.14", "setback.Metal4"),
+    ("[grid.Metal2]", "offest = 0.24", "grid.Metal2.offest"),
+    ("[grid.Metal4]", "pitch = 0.48", "grid.Metal4"),
+    ("[tracks.Metal4]", "D_IN = 0.24", "tracks.Metal4"),
+    ("[band]", "nmos_activ_y = [0.48, 1.44]", "band"),
+])
+def test_unknown_key_is_named(tmp_path, kit, header, line, key):
+    message = refused(with_line(tmp_path, header, line), kit, f"{key}: unknown key")
+    assert message.count("unknown key") == 1, message
+
+
+def test_track_names_are_free(tmp_path, kit):
+    """A key of [tracks.Metal2] is a track of that name, not an unknown key."""
+    path = with_line(tmp_path, "[tracks.Metal2]", "SPARE = 8.40")
+    assert template.load(path, kit)["tracks"]["Metal2"]["SPARE"] == 8.40
 
 
 def test_widen_row_with_site_for_sites(tmp_path, kit):

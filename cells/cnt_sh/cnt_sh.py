@@ -1,24 +1,4 @@
-"""cnt_sh: counter bit with shift readout (architecture, section 1). The
-schematic is cells/cnt_sh/cnt_sh.spice; this file draws the same 26
-transistors (sizes below must equal it: signoff's LVS compares them) in a
-PMOS and an NMOS row on the frame, with the cell's own placement, in the
-shape of cells/cnt_tspc/cnt_tspc.py.
-
-    python cells/cnt_sh/cnt_sh.py build/gds/cnt_sh.gds
-
-build() goes step by step: rows (placement, then the width check), gate
-lines, bridges, contacts, pins, wiring; it returns the checked drawing and
-main() writes it.
-
-Why the wiring is drawn, not maze-routed: the maze router of layout/route.py
-(sequential, with rip-up) found no routing of this cell at 25 to 29 sites in
-the runs made while it was drawn, since about seven nets cross the middle of
-the cell where the template's Metal3 tracks leave only Metal1 and Metal2.
-wires() below lists every net's wires and vias on the router's grid; the long
-nets ride Metal3 beside the template's Metal3 tracks (left of LOAD, right of
-NBIAS), which a slice may use away from its tracks (architecture, section 2).
-The router still fills the notches and small areas of each net (finish).
-"""
+"""cnt_sh: counter bit with shift readout."""
 import sys
 
 from layout.errors import LayoutError, exit_on_error
@@ -27,9 +7,10 @@ from layout.route import Router
 from layout.upper import metal3_pin, via2_pads
 
 # Rows, left to right: ("d", net, contacted) regions and ("g", column, device,
-# W um, L um, gate net) gates. A column in both rows whose two gates have one
-# net is one GatPoly line; with two nets it is cut in two (lines column + "n"
-# and column + "p"). Three parts: the clock select (K from SCK or CI), the
+# W um, L um, gate net) gates, sized as in cells/cnt_sh/cnt_sh.spice (LVS
+# compares them). A column in both rows whose two gates have one net is one
+# GatPoly line; with two nets it is cut in two (lines column + "n" and
+# column + "p"). Three parts: the clock select (K from SCK or CI), the
 # data select (M from D or QN) with the QN inverter and stage 1, the rest of
 # the TSPC core with the Q inverter.
 PMOS = [("d", "SCK", 1), ("g", "cn", "PKS", 0.90, 0.13, "LOADN"), ("d", "K", 1),
@@ -81,13 +62,19 @@ BAR_CONTACTS = [("LOAD", 3.60, 2.16)]
 VDD_CONT_FROM, VSS_CONT_TO = 2.60, 1.00
 PMOS_CONT_FROM, NMOS_CONT_TO = 3.07, 0.83
 
-# Pins: net -> Metal2 track of the template (architecture, section 2), each
-# over the height its setback leaves; Metal3 pins: net -> (track, y um of the
+# Pins: net -> Metal2 track of the template, each over the height its
+# setback leaves; Metal3 pins: net -> (track, y um of the
 # Via2 down to Metal2).
 TRACK_PINS = {"D": "D_IN", "Q": "D_OUT", "SCK": "SCK", "QN": "CI_OUT", "CI": "CI_IN"}
 METAL3_PINS = {"LOAD": ("LOAD", 2.16), "LOADN": ("LOADN", 2.64)}
 
 
+# The wiring is drawn by hand, not maze-routed. The router of layout/route.py
+# found no routing of this cell at 25 to 29 sites in the runs made while it
+# was drawn, because about seven nets cross the middle of the cell where the
+# template's Metal3 tracks leave only Metal1 and Metal2. The long nets ride
+# Metal3 beside those tracks (left of LOAD, right of NBIAS), which a slice
+# may use away from its tracks; the router still fills each net's notches.
 def wires(ci_out, ci_in):
     """Every net's wiring, net -> items: (layer, x1, y1, x2, y2) a wire along
     its centreline at the layer's least width, ("Via1", x, y) with Metal1 and

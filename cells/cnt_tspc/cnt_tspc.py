@@ -1,15 +1,4 @@
-"""cnt_tspc: TSPC toggle bit of a ripple counter with keepers (architecture,
-sections 1 and 8). The schematic is cells/cnt_tspc/cnt_tspc.spice; this file
-draws the same 18 transistors (sizes below must equal it: signoff's LVS
-compares them) in a PMOS and an NMOS row on the frame, with the cell's own
-placement and maze routing (layout/README.md says why not lclayout).
-
-    python cells/cnt_tspc/cnt_tspc.py build/gds/cnt_tspc.gds
-
-build() goes step by step: rows (placement, then the width check), gate
-lines, bridges, contacts, pins, routing; it returns the checked drawing and
-main() writes it. New bit cells take this shape, on layout/core.py.
-"""
+"""cnt_tspc: TSPC toggle bit of a ripple counter, with keepers."""
 import sys
 
 from layout.errors import exit_on_error
@@ -17,8 +6,9 @@ from layout.core import SplitColumnCore, on_route_grid
 from layout.route import Router
 
 # Rows, left to right: ("d", net, contacted) regions and ("g", column, device,
-# W um, L um) gates. Columns shared by both rows share one GatPoly line but
-# for k4, where P3 (CI) sits over N2 (X) on a split line.
+# W um, L um) gates. The sizes must equal cells/cnt_tspc/cnt_tspc.spice,
+# because LVS compares them. Columns shared by both rows share one GatPoly
+# line but for k4, where P3 (CI) sits over N2 (X) on a split line.
 PMOS = [("d", "X", 1), ("g", "k2", "P1", 0.90, 0.13), ("d", "A1", 0),
         ("g", "k3", "P2", 0.90, 0.13), ("d", "VDD", 1), ("g", "k4", "P3", 0.90, 0.13),
         ("d", "Y", 1), ("g", "k5", "PKY", 0.15, 0.50), ("d", "VDD", 1),
@@ -60,8 +50,7 @@ PINS = {"CI": ("CI_IN", 0.80, 2.90), "QN": ("CI_OUT", 0.80, 2.90)}
 Q_PIN_X = 8.40                             # Metal2, a free track of the template
 # The core was drawn for a 20-site slice, whose CI_IN track is at x = 9.36 um.
 # At a wider column pitch it moves right with CI_IN, so that it keeps its
-# place beside its chain tracks and every wire its length (architecture,
-# section 2: the pitch widens, the core stays as drawn).
+# place beside its chain tracks and every wire its length.
 DRAWN_CI_IN_X = 9.36
 LEFT_TRACKS = ("D_IN", "D_OUT", "SCK")   # the Metal2 tracks at the left end
 ROUTE_ORDER = ["X", "B2", "C3", "Y", "Z", "QN", "Q", "CI"]

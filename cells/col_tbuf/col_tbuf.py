@@ -1,22 +1,4 @@
-"""col_tbuf: three-state column driver (architecture, sections 1 and 2). The
-schematic is cells/col_tbuf/col_tbuf.spice; this file draws the same 12
-transistors (sizes below must equal it: signoff's LVS compares them) in a
-PMOS and an NMOS row on the frame, with the cell's own placement and maze
-routing, as cells/cnt_tspc/cnt_tspc.py does (layout/README.md).
-
-    python cells/col_tbuf/col_tbuf.py build/gds/col_tbuf.gds
-
-Pins: A on the template's D_IN track (Metal2; in col16 it takes the last
-bit's Q off the D chain), OE and Z on their Metal3 tracks, each reached from
-the core's Metal2 through a Via2 (layout/upper.py). The width is the
-template's (its [[widen]] rows included); the core starts right of the
-template's left Metal2 tracks, so that its first gate contact can take a
-Via1, and keeps every other track free.
-
-build() goes step by step: rows (placement, then the width check), gate
-lines, bridge, contacts, pins, routing; it returns the checked drawing and
-main() writes it.
-"""
+"""col_tbuf: three-state driver of the column bus Z."""
 import sys
 
 from layout.draw import ROUTE_GRID, place_columns
@@ -27,9 +9,10 @@ from layout.template import setback
 from layout.upper import metal3_pin
 
 # Rows, left to right: ("d", net, contacted) regions and ("g", column, device,
-# W um, L um) gates. Columns: a1 (A: NAND), oe1 (OE: NAND), oe2 (OE: the
-# inverter), a2 (A: NOR), oen (OEN: NOR), out (the output stage, a split
-# line: PO's gate PG above, NO's gate NG below).
+# W um, L um) gates, sized as in cells/col_tbuf/col_tbuf.spice (LVS compares
+# them). Columns: a1 (A: NAND), oe1 (OE: NAND), oe2 (OE: the inverter),
+# a2 (A: NOR), oen (OEN: NOR), out (the output stage, a split line: PO's
+# gate PG above, NO's gate NG below).
 PMOS = [("d", "VDD", 1), ("g", "a1", "PN1", 0.50, 0.13), ("d", "PG", 1),
         ("g", "oe1", "PN2", 0.50, 0.13), ("d", "VDD", 1), ("g", "oe2", "PI", 0.60, 0.13),
         ("d", "OEN", 1), ("break",),

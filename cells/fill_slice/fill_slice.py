@@ -1,8 +1,4 @@
-"""fill_slice: rails, wells, implants and the tap strips of the frame, the
-template's tracks left free, no device (architecture, section 1).
-
-    python cells/fill_slice/fill_slice.py build/gds/fill_slice.gds
-"""
+"""fill_slice: the frame alone, with no device."""
 import sys
 
 from layout.errors import exit_on_error

@@ -1,9 +1,4 @@
-"""tap_slice: the frame, with ntap1 over the PMOS band and ptap1 over the
-NMOS band across the whole width, each joined to its rail by Metal1 straps
-(architecture, section 1). Column ends and long rows take one for latch-up.
-
-    python cells/tap_slice/tap_slice.py build/gds/tap_slice.gds
-"""
+"""tap_slice: ntap1 and ptap1 across the width, strapped to the rails."""
 import sys
 
 from layout.draw import cont_column
