@@ -46,7 +46,7 @@ KIT_FILES := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_d
                $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
                $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef)
 
-.PHONY: all build views test test-rules signoff setup clean FORCE
+.PHONY: all build views test test-rules test-benches signoff setup clean FORCE
 .DELETE_ON_ERROR:
 
 all: build signoff
@@ -132,6 +132,10 @@ test: build
 # the rule-table test alone (signoff's [[fault]] rule_value_changed runs it)
 test-rules: build/rules.json
 	$(PY) -m pytest tests/test_rule_table.py
+
+# the hold benches' bit comparisons (signoff's [[fault]] hold_compare_unfirable)
+test-benches: | $(SETUP)
+	$(PY) -m pytest tests/test_hold_compare.py
 
 signoff: build
 	signoff run signoff/slices.toml

@@ -1,22 +1,4 @@
-"""Timing diagram of cnt_sh's mode-change protocol (architecture, section 1)
-for the datasheet, drawn from schematic runs of benches/mode_sh4.sp.
-
-    python benches/mode_diagram.py build/doc/mode_diagram.md [--corner tt]
-
-Two runs of the 4-bit column on cnt_sh's schematic with plain ngspice: the
-protocol kept (word 0xA, LOADN 100 ps late) and broken (word 0xA, SCK low as
-LOAD falls). Each signal is sampled every 100 ps and drawn as _ (below 20 % of
-vdd), ‾ (above 80 %), - (between), / and \\ where it crossed between samples.
-K0..K3 are the bits' selected clocks, inner nodes of the schematic. A third
-run, the protocol broken from 0x0, gives the words and clocks the text
-quotes. The file names its runs (the deck's and the schematic's sha256, the
-corner, ngspice's version) and holds no date, so the same inputs give the
-same file.
-
-run_schematic() is also the runner of tests/test_mode_sh4.py: the deck as
-signoff runs it (models, temperature, vdd, the cells), with the cells'
-schematics, since cnt_sh has no layout yet.
-"""
+"""cnt_sh mode-change timing diagram for the datasheet."""
 
 import argparse
 import hashlib
@@ -37,6 +19,7 @@ from char.spice import run_deck                          # noqa: E402
 BENCH = REPO / "benches/mode_sh4.sp"
 SCHEMATIC = REPO / "cells/cnt_sh/cnt_sh.spice"
 LIMITS = REPO / "signoff/slices.limits.toml"
+STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 STEP_S = 100e-12                 # one column of the drawing
 SIGNALS = [("LOAD", "load"), ("LOADN", "loadn"), ("SCK", "sck"), ("D", "d"), ("CI0", "ci0"),
            ("K0", "x0.k"), ("K1", "x1.k"), ("K2", "x2.k"), ("K3", "x3.k"),
@@ -45,16 +28,17 @@ TIMES = ["tlf", "tlr", "tsf", "trb", "trm", "tra", "tstop"]
 WORDS = ["word_before", "word_mid", "word_after", "sh4_bit_errors"]
 # each bit's lowest clock level from 200 ps before LOAD falls to 600 ps after
 K_DIP = [f".meas tran kmin{k} min v(x{k}.k) from={{tlf-0.2n}} to={{tlf+0.6n}}" for k in range(4)]
-KEPT = {"word": 10, "load_skew_ps": 100, "protocol": 1, "ci0": 0}
-BROKEN = {"word": 10, "load_skew_ps": 0, "protocol": 0, "ci0": 0}
-BROKEN_0 = {"word": 0, "load_skew_ps": 0, "protocol": 0, "ci0": 0}
+# the protocol kept and broken from 0xA, and broken from 0x0 (quoted in the text)
+KEPT = {"word": 10, "load_skew_ps": 100, "protocol": 1, "ci0": 0, "ci_idle": 0}
+BROKEN = {"word": 10, "load_skew_ps": 0, "protocol": 0, "ci0": 0, "ci_idle": 0}
+BROKEN_0 = {"word": 0, "load_skew_ps": 0, "protocol": 0, "ci0": 0, "ci_idle": 0}
 
 
 def compose(deck_text, corner, pdk_root, params, extra=(), cells=(SCHEMATIC,), temp=None):
     """The deck as signoff runs it: a title, CORNER's models, temperature
-    (TEMP in C, else the corner's) and vdd, the cells' netlists, the deck's
-    body, EXTRA lines, then PARAMS after the deck's own defaults (the last
-    .param wins, as in signoff's runs)."""
+    (TEMP in C, else the corner's) and vdd, the cells' netlists and the kit's
+    standard cells, the deck's body, EXTRA lines, then PARAMS after the
+    deck's own defaults (the last .param wins, as in signoff's runs)."""
     lines = deck_text.splitlines()
     ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".end"]
     if not lines or not ends:
@@ -62,7 +46,7 @@ def compose(deck_text, corner, pdk_root, params, extra=(), cells=(SCHEMATIC,), t
     temp = corner.temp if temp is None else temp
     head = [f"* {lines[0].lstrip('* ')} (schematic, {corner.name}, benches/mode_diagram.py)",
             *corner.model_lines(pdk_root), f".temp {temp:g}", f".param vdd={corner.vdd:g}"]
-    for cell in cells:
+    for cell in [*cells, Path(pdk_root) / STDCELL]:
         if not Path(cell).is_file():
             raise CharError(f"{cell}: netlist not found")
         head.append(f".include {Path(cell).resolve()}")
@@ -157,9 +141,11 @@ def describe(params, times, words, rose):
     skew = params["load_skew_ps"]
     sck = "high" if params["protocol"] else "low"
     bits = lambda ks: ", ".join(str(k) for k in ks) or "none"     # noqa: E731
-    return (f"word 0x{params['word']:X} shifted in, LOADN {skew:+g} ps from LOAD's complement, "
-            f"CI0 held {'high' if params['ci0'] else 'low'}, SCK {sck} as LOAD falls "
-            f"at {times['tlf'] * 1e9:g} ns, low as it rises at {times['tlr'] * 1e9:g} ns. "
+    return (f"word 0x{params['word']:X} shifted in, LOADN's driver input {skew:+g} ps from "
+            f"LOAD's complement, CI0 held {'high' if params['ci0'] else 'low'}, the idle bits' CI "
+            f"{'high' if params['ci_idle'] else 'low'}, SCK {sck} as LOAD falls "
+            f"at {times['tlf'] * 1e9:g} ns, low as it rises at {times['tlr'] * 1e9:g} ns (times at "
+            f"the drivers' inputs). "
             f"Read: 0x{int(words['word_before']):X} before (b), 0x{int(words['word_mid']):X} "
             f"in count mode (m), 0x{int(words['word_after']):X} after (a); "
             f"sh4_bit_errors = {int(words['sh4_bit_errors'])}. Bits whose clock K rose within "
@@ -191,7 +177,8 @@ def write(out, corner, pdk_root):
             runs.append((params, times, rows, words, k_edges(times, rows, vdd)))
     source = (f"Generated by benches/mode_diagram.py; do not edit. Runs: benches/mode_sh4.sp "
               f"(sha256 {digest(BENCH)}) on the schematic cells/cnt_sh/cnt_sh.spice (sha256 "
-              f"{digest(SCHEMATIC)}) at {corner} ({vdd:g} V), {ngspice_version()}. Columns are "
+              f"{digest(SCHEMATIC)}) and the kit's standard-cell schematics (the column's "
+              f"drivers) at {corner} ({vdd:g} V), {ngspice_version()}. Columns are "
               f"{STEP_S * 1e12:g} ps apart; _ below 20 % of vdd, ‾ above 80 %, - between; K0..K3 "
               f"are the bits' selected clocks (inner nodes).")
     kept, broken, broken_0 = runs

@@ -1,18 +1,4 @@
-"""Tests of cnt_sh's mode-change bench (benches/mode_sh4.sp), its count-hold
-bench (benches/hold_sh.sp) and the timing-diagram generator
-(benches/mode_diagram.py), each run on cnt_sh's schematic with plain ngspice
-through mode_diagram.run_schematic (cnt_sh has no layout yet):
-
-- the deck's arithmetic: its bit expressions give every bit of every word;
-  its read bands (a 1 above 80 % of vdd, a 0 below 20 %) hold Q just inside
-  and count it just past, at either read; a word one bit off counts one
-  error, four bits off four;
-- the run that breaks the protocol (tests/cases/mode_sh4/protocol_break.toml):
-  a record of what the schematic does, not a requirement;
-- a missing figure, deck, netlist or an ngspice error fails;
-- the hold bench counts no error on the intact schematic and some with any one
-  keeper taken out, at 125 C.
-"""
+"""cnt_sh's mode-change and count-hold benches and the timing diagram, on the schematics."""
 
 import importlib.util
 import os
@@ -103,6 +89,50 @@ def test_word_off_by_bits_counts_them(tmp_path, expect, errors):
     assert got["sh4_bit_errors"] == errors
 
 
+# -- the column's drivers --------------------------------------------------
+
+def instances(text):
+    """Each X line of the deck as (name, nets, cell)."""
+    out = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x"):
+            out.append((words[0], words[1:-1], words[-1]))
+    return out
+
+
+def test_column_nets_come_from_kit_cells():
+    """SCK, LOAD, LOADN (through their wire resistors), CI0 and every idle
+    bit's CI are outputs of kit cells; the column has 16 bits on those nets."""
+    text = BENCH.read_text()
+    cells = instances(text)
+    bits = [nets for _, nets, cell in cells if cell == "cnt_sh"]
+    assert len(bits) == 16
+    for k, pin in ((2, "sck"), (3, "load"), (4, "loadn")):
+        assert {nets[k] for nets in bits} == {pin}
+    drivers = {nets[0]: cell for _, nets, cell in cells if cell.startswith("sg13g2_")}
+    wires = {l.split()[2]: l.split()[1] for l in text.splitlines() if l.startswith("Rw")}
+    assert drivers[wires["sck"]] == "sg13g2_buf_16"
+    assert drivers[wires["load"]] == drivers[wires["loadn"]] == "sg13g2_buf_8"
+    cis = [nets[0] for nets in bits]
+    assert cis[0] == "ci0" and drivers["ci0"] == "sg13g2_buf_1"
+    assert cis[1:4] == ["qn0", "qn1", "qn2"]
+    assert all(drivers[ci] == "sg13g2_buf_1" for ci in cis[4:])
+    assert len(set(cis)) == 16
+
+
+EDGES = [f".meas tran {net}_{d} trig v({net}) val={{{a}*vdd}} {d}=1 targ v({net}) val={{{b}*vdd}} {d}=1"
+         for net in ("sck", "load", "loadn") for d, a, b in (("rise", 0.2, 0.8), ("fall", 0.8, 0.2))]
+
+
+@pytest.mark.parametrize("corner, limit_ps", [("tt", 70), ("ss", 90)])
+def test_column_edges(tmp_path, corner, limit_ps):
+    """20-80 % edges of SCK, LOAD and LOADN at the bits (the kit Liberty's slew thresholds)."""
+    names = [l.split()[2] for l in EDGES]
+    got = run(tmp_path, {"word": 10}, names, corner=corner, extra=EDGES)
+    assert all(0 < got[n] < limit_ps * 1e-12 for n in names), got
+
+
 # -- the protocol broken: a record ---------------------------------------
 
 @pytest.mark.parametrize("case", CASES, ids=[c["name"] for c in CASES])
@@ -146,6 +176,15 @@ def test_missing_deck_and_netlist_fail(tmp_path):
         run(tmp_path, {}, deck=tmp_path / "none.sp")
     with pytest.raises(CharError, match="netlist not found"):
         run(tmp_path, {}, cells=[tmp_path / "none.spice"])
+
+
+def test_missing_kit_cells_fail(tmp_path):
+    """A kit with its models and no standard cells."""
+    (tmp_path / "ihp-sg13g2").mkdir()
+    (tmp_path / "ihp-sg13g2/libs.tech").symlink_to(Path(PDK_ROOT) / "ihp-sg13g2/libs.tech")
+    corner = md.read_corners(md.LIMITS)["tt"]
+    with pytest.raises(CharError, match="sg13g2_stdcell.spice: netlist not found"):
+        md.compose(BENCH.read_text(), corner, tmp_path, {})
 
 
 def test_ngspice_error_fails(tmp_path):

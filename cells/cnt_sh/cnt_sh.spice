@@ -1,4 +1,4 @@
-* cnt_sh: counter bit with shift readout (architecture, section 1). With
+* cnt_sh: counter bit with shift readout. With
 * LOAD=0 (LOADN=1) it toggles on each rising CI; with LOAD=1 (LOADN=0) it
 * takes D on rising SCK. In a column QN drives the next bit's CI (the column
 * counts up) and Q the next bit's D (the word shifts toward col_tbuf).
@@ -6,13 +6,14 @@
 * M; the state node Z holds !Q. Transmission gates pick K and M:
 *   K = SCK while LOAD = 1, CI while LOADN = 1
 *   M = D   while LOAD = 1, QN while LOADN = 1 (QN = Z, buffered)
-* Mode change (design review, E1 and F1): by the protocol SCK is high when
-* LOAD falls and low when it rises, so K moves between SCK and CI without a
-* rising edge. With LOAD and LOADN apart by up to 100 ps, K either floats at
-* its level (both gates off) or sits between SCK and CI through the two
-* NMOS (both on), which pass a low level well and a high one weakly: K can
-* fall early, never rise. M only feeds stage 1's gates; the storage node Z
-* is on no transmission gate, so D and QN may meet for that time.
+* Mode change: by the protocol SCK is high when LOAD falls and low when it
+* rises, so K moves between SCK and CI without a rising edge. While LOAD and
+* LOADN disagree (up to 100 ps), both gates of the clock select conduct in
+* part, through the two NMOS when both are high and the two PMOS when both
+* are low. K is then a divider between SCK and CI, and the column's SCK
+* driver fights the CI driver of every bit. M only feeds stage 1's gates, and
+* the storage node Z is on no transmission gate, so D and QN may meet for
+* that time.
 * Written from the circuit, apart from the layout (never extracted from it).
 .subckt cnt_sh CI D SCK LOAD LOADN Q QN VDD VSS
 * clock select
