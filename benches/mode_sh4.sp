@@ -106,7 +106,10 @@ x15 ci15 didle sck load loadn q15 qn15 vdd 0 cnt_sh
 
 * Step bound near the LOAD edges. Each PWL corner is a breakpoint, which
 * keeps the steps at 2 to 10 ps from 150 ps before each edge of LOAD's
-* driver input to 650 ps after; elsewhere up to tmax, 50 ps.
+* driver input to 650 ps after; elsewhere up to tmax, 50 ps. On the
+* schematic at tt (word 0xA, skew -100 and +100 ps, CI0 and idle CI high,
+* runs of 2026-12-20 at 3c2cad7) SCK and K stayed within 3.1 mV of runs with
+* every step at most 5 ps.
 Vstepsf vstepsf 0 pwl(0 0 20p 0 60p 0 120p 0 200p 0 300p 0 400p 0 500p 0 600p 0 700p 0 800p 0) td={tlf-150p}
 Vstepsr vstepsr 0 pwl(0 0 20p 0 60p 0 120p 0 200p 0 300p 0 400p 0 500p 0 600p 0 700p 0 800p 0) td={tlr-150p}
 .tran 10p {tstop} 0 50p
