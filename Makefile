@@ -37,7 +37,7 @@ KIT_FILES := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_d
                $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
                $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef)
 
-.PHONY: all build views test test-rules check-template signoff setup clean FORCE
+.PHONY: all build views test test-rules check-template test-benches signoff setup clean FORCE
 .DELETE_ON_ERROR:
 
 all: build signoff
@@ -127,6 +127,10 @@ test-rules: build/rules.json
 # the slice template against the kit's rules (signoff's [[fault]] band_below_nwc runs it)
 check-template: build/rules.json
 	$(PY) -m layout.template_check
+
+# the hold benches' bit comparisons (signoff's [[fault]] hold_compare_unfirable)
+test-benches: | $(SETUP)
+	$(PY) -m pytest tests/test_hold_compare.py
 
 signoff: build
 	signoff run signoff/slices.toml

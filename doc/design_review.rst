@@ -264,20 +264,29 @@ well, none with a traceback). R6 to R8 survived a random draw of eight faults
      - Device P6 at W 5.00 um or W -1.12 um is drawn outside the cell and
        the generator exits 0.
      - medium
-     - R1_FIX
-     - R1_TEST
+     - layout/draw.py refuses, before anything is drawn, a gate whose W is under
+       Act.a (0.15 um) or past its band's height, or whose L is under Gat.a
+       (0.13 um), or either off the grid, naming the device and its model.
+     - tests/test_generators.py::test_device_size (W 5.00, -1.12, 0, one
+       grid step past the band, L 0.125, 0 and -0.13) and
+       test_generator_command_refuses_a_device_past_its_band (exit 1).
    * - R2
      - A misspelt ``active_inset`` beside the real ``activ_inset`` in the
        slice template is ignored.
      - medium
-     - R2_FIX
-     - R2_TEST
+     - layout/template.py names the file and the key of any unknown key, in
+       every table, [[widen]] row and grid or track layer.
+     - tests/test_template_inputs.py::test_unknown_key_is_named (11 cases)
+       and test_track_names_are_free.
    * - R3
      - A kit file put back with its older time leaves the rule table stale,
        and the message names ``make build/rules.json``, which does nothing.
      - low
-     - R3_FIX
-     - R3_TEST
+     - The message names ``rm -f build/rules.json && make build/rules.json``,
+       which rebuilds the table whatever the file times say.
+     - tests/test_kit_table.py::test_stale_table_names_a_command_that_rebuilds_it
+       puts an edited kit file back with its old time, runs the command the
+       message names and sees the table rebuilt.
    * - R4
      - char/spice.py reads a number whose exponent was cut off, and reports
        "never crossed" where ngspice printed no output or nan.
@@ -287,8 +296,10 @@ well, none with a traceback). R6 to R8 survived a random draw of eight faults
    * - R5
      - A misspelt cell name in a generator fails only later, in layout.lef.
      - low
-     - R5_FIX
-     - R5_TEST
+     - layout/frame.py checks the cell's name against signoff/slices.toml's
+       cell list and the folder cells/NAME, naming both.
+     - tests/test_frame.py::test_misspelt_cell_names_the_list_and_the_folder
+       and test_generator_with_a_misspelt_name_exits_1.
    * - R6
      - A comparison in benches/hold.sp turned into ``> vdd`` for
        ``> vdd/2`` never fires, and passed every check and test.
@@ -299,8 +310,11 @@ well, none with a traceback). R6 to R8 survived a random draw of eight faults
      - The template's PMOS band 0.26 um from the NWell edge (NW.c is
        0.31 um) passed; only a literal text match in a test failed.
      - high
-     - R7_FIX
-     - R7_TEST
+     - The template check holds the PMOS band to NW.c, pSD.c and pSD.i, the
+       NMOS band to NW.d, pSD.d and pSD.j, the tap strips to NW.e, pSD.d1,
+       pSD.c1 and NW.f, and every pair to Act.b, by value.
+     - tests/test_slice_template.py::test_band_one_step_past_its_rule;
+       the [[fault]] band_below_nwc (``make check-template`` names NW.c).
    * - R8
      - A 20-80 % slew read as 10-90 % was caught by the arcs check with
        only 3.5 ps to spare.

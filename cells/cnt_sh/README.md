@@ -54,12 +54,14 @@ The mode may change only with SCK high while LOAD falls and low while LOAD
 rises. K then moves between SCK and CI without a rising edge, whatever CI
 and the stored word hold, and the word is kept.
 
-LOAD and LOADN may arrive up to 100 ps apart. In that time K either floats
-at its level (both gates off) or sits between SCK and CI through the two
-NMOS devices (both on). These pass a low level well and a high one only
-weakly, so K can fall early but never rise. M only feeds the gates of
-stage 1, and the storage node Z is on no transmission gate, so D and QN may
-meet on M for that time.
+LOAD and LOADN may arrive up to 100 ps apart. While they disagree, both
+gates of the clock select conduct in part, through the two NMOS when both
+are high and through the two PMOS when both are low. K is then a divider
+between SCK and CI, and the column's SCK driver fights the CI driver of
+every bit. The row mode_change_sh4 runs this with kit buffers sized for a
+16-bit column on SCK, LOAD and LOADN (benches/mode_sh4.sp). M only feeds the
+gates of stage 1, and the storage node Z is on no transmission gate, so D
+and QN may meet on M for that time.
 
 If the protocol is broken, K rises while the data select moves, and the bit
 races between D and its own toggle. The Liberty's statetable and the Verilog
