@@ -304,8 +304,11 @@ well, none with a traceback). R6 to R8 survived a random draw of eight faults
      - A comparison in benches/hold.sp turned into ``> vdd`` for
        ``> vdd/2`` never fires, and passed every check and test.
      - high
-     - R6_FIX
-     - R6_TEST
+     - Each hold bench's own comparison lines are evaluated in ngspice with a
+       lost bit on either side of every read and with right levels.
+     - tests/test_hold_compare.py (hold.sp and hold_sh.sp); the [[fault]]
+       hold_compare_unfirable (``make test-benches`` prints "lost bit not
+       counted").
    * - R7
      - The template's PMOS band 0.26 um from the NWell edge (NW.c is
        0.31 um) passed; only a literal text match in a test failed.
@@ -326,5 +329,13 @@ well, none with a traceback). R6 to R8 survived a random draw of eight faults
        4-bit bench drove SCK, LOAD and LOADN from ideal sources and could
        not show the fight.
      - high
-     - R9_FIX
-     - R9_TEST
+     - The comment in cnt_sh.spice is corrected. benches/mode_sh4.sp drives
+       SCK from sg13g2_buf_16 and LOAD and LOADN from sg13g2_buf_8, the
+       smallest kit buffers whose 20-80 % rise into a 16-bit column's load
+       (16 pins and 60.5 um of Metal3) is at most 115 ps in the kit's slow
+       Liberty; CI0 and the CI of 12 idle bits come from sg13g2_buf_1, whose
+       output stage is the size of a bit's QN inverter.
+     - mode_change_sh4 at tt and ss: words 0x0, 0x7 and 0xA, skew -100, 0
+       and +100 ps, CI0 and the idle CIs each low and high (72 items);
+       tests/test_mode_sh4.py::test_column_nets_come_from_kit_cells and
+       test_column_edges.
