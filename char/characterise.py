@@ -18,7 +18,8 @@ import argparse
 import json
 import os
 import re
-from concurrent.futures import ProcessPoolExecutor
+import resource
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from char import leakage, pulse, setup_hold, shift, tbuf, toggle
@@ -26,6 +27,7 @@ from char.corners import read_corners
 from char.deck import Bench
 from char.errors import CharError, exit_on_error, read_toml
 from char.liberty import write_library
+from char.spice import shared_session
 
 SETTINGS = Path("char/cells.toml")
 KINDS = ("toggle", "shift", "tbuf", "physical")
@@ -123,6 +125,51 @@ def run_job(job):
     return RUNNERS[kind](*args)
 
 
+def run_task(jobs):
+    """Run JOBS in turn with one ngspice session (char/spice.py) for them
+    all: a bisection's tries, or the points of a table row. Returns their
+    results and the CPU seconds of the ngspice runs."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with shared_session(jobs[0][1][0].pdk_root):
+        results = [run_job(job) for job in jobs]
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return results, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+
+
+def run_tasks(task_list, jobs_n, what):
+    """Run every task of TASK_LIST (a list of jobs) in a pool of JOBS_N
+    workers; prints tasks done of planned and, at the end, the ngspice CPU
+    by kind of job. Returns each task's results, in order."""
+    results, cpu = [None] * len(task_list), {}
+    every = max(1, len(task_list) // 20)
+    with ProcessPoolExecutor(max_workers=jobs_n) as pool:
+        futures = {pool.submit(run_task, jobs): n for n, jobs in enumerate(task_list)}
+        try:
+            for done, future in enumerate(as_completed(futures), 1):
+                n = futures[future]
+                results[n], seconds = future.result()
+                kind = task_list[n][0][0]
+                cpu[kind] = cpu.get(kind, 0.0) + seconds
+                if done % every == 0 or done == len(task_list):
+                    print(f"{what}: {done} of {len(task_list)} tasks done", flush=True)
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+    print(f"{what}: ngspice CPU {sum(cpu.values()) / 60:.1f} min; by job: "
+          + ", ".join(f"{kind} {seconds / 60:.1f}" for kind, seconds in sorted(cpu.items())), flush=True)
+    return results
+
+
+def tasks(every):
+    """The keys of EVERY (key -> job) in pool tasks, longest first: each
+    bisection and leakage run alone, and the points of one table row (keys
+    that differ only in their last index, the load or the level) together."""
+    groups = {}
+    for key, (kind, _) in every.items():
+        groups.setdefault(key if kind in LONGEST else key[:-1] + (kind,), []).append(key)
+    return sorted(groups.values(), key=lambda keys: every[keys[0]][0] not in LONGEST)
+
+
 def toggle_jobs(bench, settings, grid, work):
     slews, loads = grid["slew_ns"], grid["load_pf"]
     jobs = {}
@@ -130,10 +177,8 @@ def toggle_jobs(bench, settings, grid, work):
     loads_min = {out: loads[0] for out in settings["outputs"]}
     for i, s in enumerate(grid["width_slew_ns"]):
         for high in (True, False):
-            for state in (0, 1):
-                name = f"pulse_{'high' if high else 'low'}_s{i}_state{state}"
-                jobs[("pulse", high, i, state)] = ("pulse", (bench, settings, s, high, state,
-                                                              loads_min, work / name))
+            name = f"pulse_{'high' if high else 'low'}_s{i}"
+            jobs[("pulse", high, i)] = ("pulse", (bench, settings, s, high, loads_min, work / name))
     for out in settings["outputs"]:
         for i, s in enumerate(slews):
             for j, c in enumerate(loads):
@@ -159,8 +204,7 @@ def toggle_results(settings, grid, done):
                                 for i in range(len(slews))] for state in (1, 0)}
     at = done[("arc", first, min(2, len(slews) - 1), 0)]
     clock_cap = {"rise": pulse.worst(at["clock_cap_rise"]), "fall": pulse.worst(at["clock_cap_fall"])}
-    least = {kind: [pulse.worst(done[("pulse", high, i, st)] for st in (0, 1))
-                    for i in range(len(grid["width_slew_ns"]))]
+    least = {kind: [done[("pulse", high, i)] for i in range(len(grid["width_slew_ns"]))]
              for kind, high in (("high", True), ("low", False))}
     width = {kind: [pulse.liberty_width(w) for w in least[kind]] for kind in least}
     return {"tables": tables, "clock_fall_energy": fall_energy, "clock_cap": clock_cap,
@@ -185,10 +229,9 @@ def characterise(corners, grid, cells, jobs_n, pdk_root, out_dir, work_dir,
             for key, job in JOBS[settings["kind"]](bench, settings, grid, work).items():
                 every[(corner.name, name) + key] = job
     # the bisections of every corner and cell first: they are the longest jobs
-    keys = sorted(every, key=lambda k: every[k][0] not in LONGEST)
-    with ProcessPoolExecutor(max_workers=jobs_n) as pool:
-        values = list(pool.map(run_job, [every[k] for k in keys]))
-    done = dict(zip(keys, values))
+    groups = tasks(every)
+    values = run_tasks([[every[k] for k in keys] for keys in groups], jobs_n, "characterise")
+    done = {k: v for keys, row in zip(groups, values) for k, v in zip(keys, row)}
     for corner in corners:
         results = {}
         for name, settings in cells.items():

@@ -26,19 +26,24 @@ class Corner:
         temp = f"{self.temp:g}".replace("-", "m")
         return f"slices_{self.process}_{volts}V_{temp}C"
 
-    def model_lines(self, pdk_root):
+    def model_lines(self, pdk_root, lv_mos_only=False):
         """The .lib lines of this corner: lv and hv MOS at the process corner,
-        resistors and capacitors at res and cap, typical HBT."""
+        resistors and capacitors at res and cap, typical HBT; LV_MOS_ONLY,
+        the lv MOS line alone (for a netlist of sg13_lv_nmos and
+        sg13_lv_pmos only: the other five take a third of a short run's CPU
+        to read and model nothing there)."""
         models = Path(pdk_root) / MODELS
         for name in ("cornerMOSlv.lib", "cornerRES.lib"):
             if not (models / name).is_file():
                 raise CharError(f"{models / name}: kit model file not found (PDK_ROOT={pdk_root})")
-        return [f".lib {models}/cornerMOSlv.lib mos_{self.process}",
-                f".lib {models}/cornerMOShv.lib mos_{self.process}",
-                f".lib {models}/cornerRES.lib res_{self.res}",
-                f".lib {models}/cornerCAP.lib cap_{self.cap}",
-                f".lib {models}/cornerHBT.lib hbt_typ",
-                f".lib {models}/cornerDIO.lib dio_{self.process}"]
+        lines = [f".lib {models}/cornerMOSlv.lib mos_{self.process}"]
+        if lv_mos_only:
+            return lines
+        return lines + [f".lib {models}/cornerMOShv.lib mos_{self.process}",
+                        f".lib {models}/cornerRES.lib res_{self.res}",
+                        f".lib {models}/cornerCAP.lib cap_{self.cap}",
+                        f".lib {models}/cornerHBT.lib hbt_typ",
+                        f".lib {models}/cornerDIO.lib dio_{self.process}"]
 
 
 def read_corners(path=LIMITS):

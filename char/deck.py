@@ -2,12 +2,19 @@
 netlist, the cell as xdut on nets named as its ports, the supplies, the
 caller's sources, loads, initial state, transient and .meas lines."""
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from char.spice import OPTIONS, subckt_ports
 
 SUPPLIES = {"VDD", "VSS"}
+# Largest time step of every run (ns). A fifth of the ramp at the fast slews
+# (3.3 ps at 10 ps) moved no delay or slew by more than 0.2 % or 0.08 ps at
+# twice the CPU; 20 ps moved them by up to 0.3 ps (doc/characterisation.md).
+STEP_NS = 0.01
+LV_MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+PLAIN_VALUE = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?[a-zA-Z]*")
 
 
 def ramp_time(slew, lower=0.2, upper=0.8):
@@ -59,6 +66,33 @@ def state_ic(cell, state, vdd):
     return f".ic v(xdut.{cell['state_net']})={high * vdd:g}"
 
 
+def lv_mos_only(netlist):
+    """Whether every device of NETLIST is an sg13_lv_nmos or sg13_lv_pmos (X
+    or M lines) or an R or C of a plain value, so that the kit's lv MOS
+    models are all it needs."""
+    lines = []
+    for line in Path(netlist).read_text(encoding="utf-8", errors="replace").splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        letter = words[0][0].upper()
+        if letter in "XM":
+            names = [w for w in words[1:] if "=" not in w]
+            if not names or names[-1].lower() not in LV_MOS:
+                return False
+        elif letter in "RC":
+            if len(words) < 4 or not PLAIN_VALUE.fullmatch(words[3]):
+                return False
+        else:
+            return False
+    return True
+
+
 @dataclass
 class Bench:
     cell: str
@@ -68,13 +102,14 @@ class Bench:
 
     def __post_init__(self):
         self.ports = subckt_ports(self.netlist, self.cell)
+        self.lv_mos_only = lv_mos_only(self.netlist)
 
     def deck(self, title, lines, tstop, tmax, measures):
         """Deck text: TITLE; LINES (sources, loads, .ic) in between; a
         transient to TSTOP ns with steps of at most TMAX ns; MEASURES."""
         c = self.corner
         head = [f"* {self.cell}: {title} ({c.name}, {c.vdd:g} V, {c.temp:g} C)"]
-        head += c.model_lines(self.pdk_root)
+        head += c.model_lines(self.pdk_root, self.lv_mos_only)
         head += [f".temp {c.temp:g}", f".include {Path(self.netlist).resolve()}",
                  f"xdut {' '.join(p.lower() for p in self.ports)} {self.cell}",
                  f"vvdd vdd 0 {c.vdd:g}", "vvss vss 0 0"]

@@ -14,14 +14,13 @@ point, and exits 1 if any point misses.
 
 import argparse
 import os
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from char import shift
 from char.corners import read_corners
 from char.deck import Bench
 from char.errors import CharError, exit_on_error
-from char.characterise import RUNNERS, SETTINGS, read_settings
+from char.characterise import SETTINGS, read_settings, run_tasks
 from char.liberty_read import numbers, read
 
 ARC_PCT = 5.0
@@ -82,11 +81,6 @@ def centres(index):
     return [(a + b) / 2 for a, b in zip(index, index[1:])]
 
 
-def run_point(job):
-    kind, args = job
-    return RUNNERS[kind](*args)
-
-
 def arcs_of(name, settings):
     """(related pin, output, timing types, runner, settings for the runner,
     whether the runner takes the output) of each arc the check runs."""
@@ -108,7 +102,7 @@ def arcs_of(name, settings):
 def check_corner(corner, cells, grid, pdk_root, jobs_n, work, netlists="build/extracted", libs="build/lib"):
     lib_path = Path(libs) / f"{corner.lib_name}.lib"
     lib = read(lib_path)
-    jobs, where = [], []
+    rows, where = [], []
     for name, settings in cells.items():
         arcs = arcs_of(name, settings)
         if not arcs:
@@ -117,13 +111,14 @@ def check_corner(corner, cells, grid, pdk_root, jobs_n, work, netlists="build/ex
         for related, out, types, runner, view, takes_out in arcs:
             tables = arc_tables(lib, name, out, related, types)
             for i, s in enumerate(centres(grid["slew_ns"])):
+                # one task a row of loads: its runs share an ngspice session
+                rows.append([])
                 for j, c in enumerate(centres(grid["load_pf"])):
                     folder = Path(work) / corner.name / name / f"mid_{related}_{out}_s{i}_c{j}"
                     args = (bench, view, s, c) + ((out,) if takes_out else ()) + (folder,)
-                    jobs.append((runner, args))
+                    rows[-1].append((runner, args))
                     where.append((name, f"{related}->{out}", s, c, tables))
-    with ProcessPoolExecutor(max_workers=jobs_n) as pool:
-        measured = list(pool.map(run_point, jobs))
+    measured = [m for row in run_tasks(rows, jobs_n, f"grid check {corner.name}") for m in row]
     lines, misses = [], 0
     for (name, arc, s, c, tables), m in zip(where, measured):
         for kind, key in TABLES.items():

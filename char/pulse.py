@@ -3,7 +3,7 @@
 A high pulse of width w (between its 50 % points) from state s must take the
 bit to !s, and a full clock cycle after it back to s; a low pulse of width w
 between two rising edges must take the bit from !s back to s, and a full
-cycle after it to !s again. The least width that works, from either state,
+cycle after it to !s again. The least width that works from both states
 times MARGIN is the Liberty figure: signoff's arcs check wants the cell to
 work at the figure and to be disturbed 30 % short of it.
 
@@ -14,8 +14,9 @@ before the edge or DATA_LAG_NS ns after the one before.
 """
 
 import math
+from pathlib import Path
 
-from char.deck import fixed_sources, pulse_pwl, pwl, ramp_time, state_ic
+from char.deck import STEP_NS, fixed_sources, pulse_pwl, pwl, ramp_time, state_ic
 from char.errors import CharError
 from char.spice import run_deck
 
@@ -72,7 +73,7 @@ def pulse_deck(bench, cell, slew, width, high, state, loads_pf):
     level = (lambda s: s) if function == "IQ" else (lambda s: 1 - s)
     expect = [level(after_pulse), level(1 - after_pulse)]
     deck = bench.deck(f"{'high' if high else 'low'} pulse {width * 1e3:.3f} ps on {cell['clock']}, "
-                      f"slew {slew:g} ns, from state {state}", lines, t_b + 0.05, min(0.01, ramp / 5), meas)
+                      f"slew {slew:g} ns, from state {state}", lines, t_b + 0.05, STEP_NS, meas)
     return deck, ["va", "vb"], expect
 
 
@@ -85,21 +86,35 @@ def works(bench, cell, slew, width, high, state, loads_pf, folder):
     return all(abs(r[n] - e * vdd) <= 0.1 * vdd for n, e in zip(names, expect))
 
 
-def least_width(bench, cell, slew, high, state, loads_pf, folder):
-    """The least pulse width (ns) that works, to the upper end / 2**STEPS;
-    CharError if no width up to the last upper end works."""
+def least_width(bench, cell, slew, high, loads_pf, folder):
+    """The least pulse width (ns) that works from both states, to the upper
+    end / 2**STEPS; CharError if no width up to the last upper end works.
+    The bisection's widths are those of a bisection for each state, and it
+    ends at the greater of their two results."""
+    # The state that failed last is tried first, so that a failing width
+    # mostly costs one run.
+    order = [0, 1]
+
+    def works_from_both(width):
+        for state in list(order):
+            if not works(bench, cell, slew, width, high, state, loads_pf, Path(folder) / f"state{state}"):
+                order.remove(state)
+                order.insert(0, state)
+                return False
+        return True
+
     hi = FIRST_TRY_NS + ramp_time(slew)
     for _ in range(DOUBLINGS + 1):
-        if works(bench, cell, slew, hi, high, state, loads_pf, folder):
+        if works_from_both(hi):
             break
         hi *= 2
     else:
         raise CharError(f"{folder}: {bench.cell} fails a {'high' if high else 'low'} clock pulse of "
-                        f"{hi / 2:g} ns at slew {slew:g} ns from state {state}: no pulse width found")
+                        f"{hi / 2:g} ns at slew {slew:g} ns from state {order[0]}: no pulse width found")
     lo = 0.0
     for _ in range(STEPS):
         mid = (lo + hi) / 2
-        if works(bench, cell, slew, mid, high, state, loads_pf, folder):
+        if works_from_both(mid):
             hi = mid
         else:
             lo = mid
@@ -107,12 +122,11 @@ def least_width(bench, cell, slew, high, state, loads_pf, folder):
 
 
 def worst(values):
-    """The greatest of VALUES, the worst case over the states: for pulse
-    widths the one that works from every state (also used for the clock's
+    """The greatest of VALUES, the worst case over the states (the clock's
     capacitance)."""
     values = list(values)
     if not values:
-        raise CharError("no pulse width was measured")
+        raise CharError("no value to take the worst of")
     return max(values)
 
 

@@ -13,10 +13,10 @@ asked, a delay and a slew from one moving pin to one output.
 
 from dataclasses import dataclass
 
-from char.deck import pwl, ramp_time
+from char.deck import STEP_NS, pwl, ramp_time
 from char.errors import CharError
 from char.spice import run_deck
-from char.toggle import settle_time, step_limit
+from char.toggle import settle_time
 
 T_FIRST = 0.3          # ns of rest after power-up before the first event
 
@@ -74,7 +74,7 @@ def sequence_deck(bench, title, start, events, slew, loads_pf, extra=()):
                      f".meas tran s{k} trig v({out}) val={a:.6g} td={t:.6g}n {sense}=1 "
                      f"targ v({out}) val={b:.6g} td={t:.6g}n {sense}=1"]
             names += [f"d{k}", f"s{k}"]
-    deck = bench.deck(title, lines, starts[-1] + half, step_limit(ramp), meas)
+    deck = bench.deck(title, lines, starts[-1] + half, STEP_NS, meas)
     return deck, names, half
 
 

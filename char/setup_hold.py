@@ -17,7 +17,7 @@ cell working at the figure and disturbed 30 % short of it.
 
 import math
 
-from char.deck import fixed_sources, pwl, ramp_time, state_ic
+from char.deck import STEP_NS, fixed_sources, pwl, ramp_time, state_ic
 from char.errors import CharError
 from char.pulse import MARGIN
 from char.spice import run_deck
@@ -29,8 +29,6 @@ MOST_STEPS = 14        # bisection steps at most
 FIRST_HI_NS = 0.15     # ns past the two ramps: the first trial end that should work
 RESOLUTION_PS = 1.0
 RESOLUTION_SHARE = 0.02
-STEP_NS = 0.01         # largest time step: ramp / 5 (3.3 ps at the 10 ps slew) found the same
-                       # times, to the resolution, at half the run time (doc/characterisation.md)
 
 
 def try_deck(bench, cell, kind, edge, d_slew, clk_slew, t):
@@ -70,33 +68,46 @@ def works(bench, cell, kind, edge, d_slew, clk_slew, t, folder):
 
 def least_time(bench, cell, kind, edge, d_slew, clk_slew, folder):
     """The least setup or hold time (ns, may be negative) that works;
-    CharError if no bracket is found (a time that works and one that fails)."""
+    CharError if no bracket is found (a time that works and one that fails).
+    An end of the bracket is tried only when the bisection ends on it
+    untried, and pushed out if it is wrong; the times tried are those of a
+    bisection whose ends were tried first, two runs fewer."""
     span = (ramp_time(d_slew) + ramp_time(clk_slew)) / 2
     hi, lo = FIRST_HI_NS + span, -span
     args = (bench, cell, kind, edge, d_slew, clk_slew)
-    for _ in range(WIDEN + 1):
-        if works(*args, hi, folder):
-            break
-        hi += 2 * (hi - lo)
-    else:
-        raise CharError(f"{folder}: {bench.cell} fails its {kind} up to {hi:g} ns "
-                        f"(data slew {d_slew:g}, clock slew {clk_slew:g} ns): no {kind} time found")
-    for _ in range(WIDEN + 1):
-        if not works(*args, lo, folder):
-            break
-        lo -= 2 * (hi - lo)
-    else:
-        raise CharError(f"{folder}: {bench.cell} still stores right with a {kind} of {lo:g} ns: "
-                        f"no failing end for the bisection")
-    for _ in range(MOST_STEPS):
-        if hi - lo <= max(RESOLUTION_PS / 1000, RESOLUTION_SHARE * abs(hi)):
-            break
-        mid = (lo + hi) / 2
-        if works(*args, mid, folder):
-            hi = mid
-        else:
-            lo = mid
-    return hi
+    hi_works = lo_fails = False
+    pushed = {"hi": 0, "lo": 0}
+    while True:
+        top, bottom = hi, lo
+        for _ in range(MOST_STEPS):
+            if top - bottom <= max(RESOLUTION_PS / 1000, RESOLUTION_SHARE * abs(top)):
+                break
+            mid = (bottom + top) / 2
+            if works(*args, mid, folder):
+                top = mid
+            else:
+                bottom = mid
+        if top == hi and not hi_works:
+            if works(*args, hi, folder):
+                hi_works = True
+            else:
+                pushed["hi"] += 1
+                if pushed["hi"] > WIDEN:
+                    raise CharError(f"{folder}: {bench.cell} fails its {kind} up to {hi:g} ns "
+                                    f"(data slew {d_slew:g}, clock slew {clk_slew:g} ns): no {kind} time found")
+                hi += 2 * (hi - lo)
+                continue
+        if bottom == lo and not lo_fails:
+            if not works(*args, lo, folder):
+                lo_fails = True
+            else:
+                pushed["lo"] += 1
+                if pushed["lo"] > WIDEN:
+                    raise CharError(f"{folder}: {bench.cell} still stores right with a {kind} of {lo:g} ns: "
+                                    f"no failing end for the bisection")
+                lo -= 2 * (hi - lo)
+                continue
+        return top
 
 
 def liberty_time(least_ns):

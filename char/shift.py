@@ -195,10 +195,8 @@ def jobs(bench, cell, grid, work):
     for clock, view in ((cell["clock"], count), (cell["shift_clock"], shifting)):
         for i, s in enumerate(widths):
             for high in (True, False):
-                for state in (0, 1):
-                    found[("pulse", clock, high, i, state)] = (
-                        "pulse", (bench, view, s, high, state, light,
-                                  work / f"pulse_{clock}_{'high' if high else 'low'}_s{i}_state{state}"))
+                found[("pulse", clock, high, i)] = (
+                    "pulse", (bench, view, s, high, light, work / f"pulse_{clock}_{'high' if high else 'low'}_s{i}"))
     for out in cell["outputs"]:
         for i, s in enumerate(slews):
             for j, c in enumerate(loads):
@@ -236,8 +234,7 @@ def results(cell, grid, done):
     count_arc = done[("arc", ci, first, at, 0)]
     caps = {ci: {"rise": pulse.worst(count_arc["clock_cap_rise"]),
                  "fall": pulse.worst(count_arc["clock_cap_fall"])}}
-    least = {clock: {kind: [pulse.worst(done[("pulse", clock, high, i, st)] for st in (0, 1))
-                            for i in range(len(widths))]
+    least = {clock: {kind: [done[("pulse", clock, high, i)] for i in range(len(widths))]
                      for kind, high in (("high", True), ("low", False))} for clock in (ci, sck)}
     width = {clock: {kind: [pulse.liberty_width(w) for w in v] for kind, v in k.items()}
              for clock, k in least.items()}

@@ -26,11 +26,11 @@ Settings (char/cells.toml): input, enable, output.
 from pathlib import Path
 
 from char import leakage
-from char.deck import fixed_sources, pwl, ramp_time
+from char.deck import STEP_NS, fixed_sources, pwl, ramp_time
 from char.errors import CharError
 from char.sequence import Event, run_sequence
 from char.spice import run_deck
-from char.toggle import settle_time, step_limit
+from char.toggle import settle_time
 
 DISABLE_SHARE = 0.1    # the driving device counts as off at 10 % of its on current
 T_FIRST = 0.3          # ns of rest after power-up
@@ -113,7 +113,7 @@ def disable_deck(bench, cell, slew, level):
             f"targ v(share) val={DISABLE_SHARE:g} td={t0 - 0.01:.6g}n fall=1",
             f".meas tran off_share find v(share) at={end:.6g}n"]
     deck = bench.deck(f"{oe.upper()} disabling {z.upper()}, {a.upper()} = {level}, slew {slew:g} ns",
-                      lines, end + 0.05, step_limit(ramp), meas)
+                      lines, end + 0.05, STEP_NS, meas)
     return deck, ["on_share", "d", "s", "off_share"]
 
 

@@ -9,7 +9,7 @@ supply charge of a window is that edge's alone once the static current at
 the window's end is taken off.
 """
 
-from char.deck import edges_pwl, fixed_sources, ramp_time, state_ic
+from char.deck import STEP_NS, edges_pwl, fixed_sources, ramp_time, state_ic
 from char.errors import CharError
 from char.spice import run_deck
 
@@ -22,13 +22,6 @@ SETTLE_NS_PER_FF = 0.08  # ... and this much more per fF of load (ss, Q's 0.3 um
 def settle_time(ramp, load_pf):
     """Length of one edge's window (ns): its ramp, then time to settle."""
     return round(ramp + SETTLE_NS + SETTLE_NS_PER_FF * load_pf * 1e3, 4)
-
-
-def step_limit(ramp):
-    """Largest time step (ns): a fifth of the ramp, at most 10 ps. Steps of
-    up to 20 ps moved no delay or slew by more than 0.1 % against 0.5 ps
-    (tt and ss, slews 0.01 to 1 ns; doc/characterisation.md)."""
-    return min(0.01, ramp / 5)
 
 
 def output_rises(function, edge):
@@ -69,7 +62,7 @@ def toggle_deck(bench, cell, slew, load_pf, out):
                      f"targ v({p}) val={b:.6g} td={t:.6g}n {sense}=1"]
             names += [f"d{k}", f"s{k}"]
     deck = bench.deck(f"{cell['clock']} to {out}, slew {slew:g} ns, load {load_pf:g} pF",
-                      lines, starts[-1] + half, step_limit(ramp), meas)
+                      lines, starts[-1] + half, STEP_NS, meas)
     return deck, names, half
 
 

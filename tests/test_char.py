@@ -18,6 +18,7 @@ import os
 import re
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -26,7 +27,8 @@ from char.characterise import lef_area, read_settings, toggle_results
 from char.corners import read_corners
 from char.errors import CharError
 from char.liberty import toggle_cell
-from char.spice import parse_results, run_deck, spiceinit, subckt_ports
+from char.deck import edges_pwl, ramp_time
+from char.spice import parse_results, run_deck, shared_session, spiceinit, subckt_ports
 
 REPO = Path(__file__).resolve().parents[1]
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -47,9 +49,12 @@ c1 b 0 1p
 
 # -- ngspice runs --------------------------------------------------------
 
-def test_measurement_that_never_crosses_fails(tmp_path):
-    with pytest.raises(CharError, match="t_never did not come out"):
+def test_measurement_that_never_crosses_fails_as_printed(tmp_path):
+    """ngspice prints '.meas tran t_never ... failed!'; the error says so,
+    not that a threshold was never crossed."""
+    with pytest.raises(CharError, match="measurement t_never: ngspice printed failed") as err:
         run_deck(tmp_path / "run", RC_DECK, ["t_half", "t_never"], PDK_ROOT)
+    assert "run/deck.sp" in str(err.value) and "threshold" not in str(err.value)
 
 
 def test_measurement_that_crosses_is_read(tmp_path):
@@ -64,9 +69,124 @@ def test_ngspice_error_fails(tmp_path):
         run_deck(tmp_path / "run", deck, ["t_half"], PDK_ROOT)
 
 
-def test_results_parser_skips_failed_and_reads_trailing_text():
-    log = "d0 = 2.5e-10 targ= 3e-10 trig= 5e-11\n .meas tran x failed!\nq1 = -1.0e-14 from= 0 to= 1\n"
-    assert parse_results(log) == {"d0": 2.5e-10, "q1": -1.0e-14}
+def test_results_parser_reads_trailing_text_and_marks_failed():
+    log = ("d0 = 2.5e-10 targ= 3e-10 trig= 5e-11\n .meas tran x when v(b)=2 rise=1 failed!\n"
+           "q1 = -1.0e-14 from= 0 to= 1\np2 =   failed\n")
+    assert parse_results(log) == {"d0": 2.5e-10, "q1": -1.0e-14, "x": "failed", "p2": "failed"}
+
+
+@pytest.mark.parametrize("value,number", [("1.25e-9", 1.25e-9), ("1.25E+01", 12.5), ("-3", -3.0),
+                                          (".5", 0.5), ("7.", 7.0)])
+def test_whole_number_is_read(value, number):
+    assert parse_results(f"delay = {value} targ= 1e-9\n")["delay"] == number
+
+
+@pytest.mark.parametrize("value", ["1.25e-", "1.25e", "1.25e+", "1.2.5", "1.25e-9,"])
+def test_cut_number_is_refused_naming_deck_and_line(value):
+    with pytest.raises(CharError, match=rf"x/deck.sp, line 2: 'delay = {re.escape(value)}'"):
+        parse_results(f"t_half = 1.2e-9\ndelay = {value}\n", "x/deck.sp")
+
+
+def fake_ngspice(monkeypatch, stdout):
+    """run_deck's ngspice replaced by one that prints STDOUT and exits 0."""
+    def run(*args, **kwargs):
+        return subprocess.CompletedProcess(args, 0, stdout, "")
+    monkeypatch.setattr("char.spice.subprocess.run", run)
+
+
+def test_cut_exponent_from_ngspice_fails_naming_the_deck(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "Measurements for Transient Analysis\n\ndelay = 1.25e-\n")
+    with pytest.raises(CharError, match=r"run/deck.sp: run.log, line 3: 'delay = 1.25e-'"):
+        run_deck(tmp_path / "run", RC_DECK, ["delay"], PDK_ROOT)
+
+
+@pytest.mark.parametrize("printed", ["nan", "-nan", "inf"])
+def test_nan_is_named_as_printed(tmp_path, monkeypatch, printed):
+    fake_ngspice(monkeypatch, f"t_half = 1.2e-9\ndelay = {printed}\n")
+    with pytest.raises(CharError, match=rf"measurement delay: ngspice printed {printed} "):
+        run_deck(tmp_path / "run", RC_DECK, ["t_half", "delay"], PDK_ROOT)
+
+
+def test_missing_output_is_named(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "t_half = 1.2e-9\n")
+    with pytest.raises(CharError, match="measurement delay: no output") as err:
+        run_deck(tmp_path / "run", RC_DECK, ["t_half", "delay"], PDK_ROOT)
+    assert "threshold" not in str(err.value)
+
+
+# -- one ngspice session for a series of decks ---------------------------
+
+def rc_deck(c_pf=1.0, ramp_ns=1.0, level=0.5, extra=""):
+    return (f"* RC step, {c_pf:g} pF\nv1 a 0 pwl(0 0 {ramp_ns:g}n 1)\nr1 a b 1k\nc1 b 0 {c_pf:g}p\n{extra}"
+            f".tran 10p 5n\n.meas tran t_cross trig v(a) val=0.5 rise=1 targ v(b) val={level:g} rise=1\n"
+            f".meas tran v_end find v(b) at=4n\n.end\n")
+
+
+def test_session_gives_the_batch_figures(tmp_path):
+    """Decks that differ in a capacitor, a PWL source and their .meas lines:
+    the same numbers, bit for bit, in one session as in a run each, and one
+    ngspice start (session.sp) for them all."""
+    decks = [rc_deck(), rc_deck(c_pf=2.0), rc_deck(ramp_ns=0.2, level=0.3), rc_deck()]
+    batch = [run_deck(tmp_path / f"batch{k}", d, ["t_cross", "v_end"], PDK_ROOT) for k, d in enumerate(decks)]
+    with shared_session(PDK_ROOT):
+        shared = [run_deck(tmp_path / f"shared{k}", d, ["t_cross", "v_end"], PDK_ROOT)
+                  for k, d in enumerate(decks)]
+    assert shared == batch
+    assert len({round(r["t_cross"], 13) for r in batch}) == 3
+    assert [k for k in range(len(decks)) if (tmp_path / f"shared{k}/session.sp").exists()] == [0]
+
+
+def test_sessions_for_two_circuits_taking_turns(tmp_path):
+    """A second circuit gets a session of its own, and the first keeps its."""
+    decks = [rc_deck(), rc_deck(extra="r2 b 0 10k\n"), rc_deck(c_pf=2.0)]
+    batch = [run_deck(tmp_path / f"b{k}", d, ["v_end"], PDK_ROOT) for k, d in enumerate(decks)]
+    with shared_session(PDK_ROOT):
+        shared = [run_deck(tmp_path / f"s{k}", d, ["v_end"], PDK_ROOT) for k, d in enumerate(decks)]
+    assert shared == batch and batch[1]["v_end"] < 0.95 * batch[0]["v_end"]
+    assert [k for k in range(3) if (tmp_path / f"s{k}/session.sp").exists()] == [0, 1]
+
+
+def test_session_measurement_that_fails_is_named(tmp_path):
+    with shared_session(PDK_ROOT), pytest.raises(CharError, match="t_cross: ngspice printed failed"):
+        run_deck(tmp_path / "s", rc_deck(level=2.0), ["t_cross"], PDK_ROOT)
+
+
+def test_session_on_a_broken_circuit_fails(tmp_path):
+    deck = rc_deck().replace("c1 b 0 1p", "x1 b 0 no_such_cell")
+    with shared_session(PDK_ROOT), pytest.raises(CharError, match="unknown subckt"):
+        run_deck(tmp_path / "s", deck, ["v_end"], PDK_ROOT)
+
+
+# -- the input ramp, by hand and in ngspice ---------------------------------
+
+def pwl_points(text):
+    words = text[text.index("(") + 1:text.rindex(")")].split()
+    return [(float(t.rstrip("n")), float(v)) for t, v in zip(words[::2], words[1::2])]
+
+
+@pytest.mark.parametrize("slew,full", [(0.01, 0.016667), (0.06, 0.1), (0.15, 0.25), (1.0, 1.666667)])
+def test_ramp_takes_the_slew_over_0_6_from_0_to_100_percent(slew, full):
+    """The library's slew runs from 20 to 80 %, so a straight ramp takes
+    slew / 0.6 from rail to rail (FULL, worked out by hand)."""
+    points = pwl_points(edges_pwl(1.2, 0, [(0.3, ramp_time(slew)), (5.0, ramp_time(slew))]))
+    assert [v for _, v in points] == [0.0, 0.0, 1.2, 1.2, 0.0]
+    assert points[2][0] - points[1][0] == pytest.approx(full, abs=1e-5)
+    assert points[4][0] - points[3][0] == pytest.approx(full, abs=1e-5)
+
+
+@pytest.mark.parametrize("slew", [0.01, 0.06, 1.0])
+def test_simulated_ramp_has_the_slew_from_20_to_80_percent(tmp_path, slew):
+    """The deck's ramp in ngspice, read at 20 and 80 % of vdd on both edges:
+    the slew within 1 %. A ramp made for 10-90 % would read 0.75 of it."""
+    vdd, ramp = 1.2, ramp_time(slew)
+    lines = ["* the input ramp alone", f"va a 0 {edges_pwl(vdd, 0, [(0.3, ramp), (0.6 + ramp, ramp)])}",
+             "ra a 0 1k", f".tran {ramp / 100:.6g}n {0.9 + 2 * ramp:.6g}n 0 {ramp / 100:.6g}n"]
+    for sense, (a, b) in (("rise", (0.2, 0.8)), ("fall", (0.8, 0.2))):
+        lines.append(f".meas tran s_{sense} trig v(a) val={a * vdd:.6g} {sense}=1 "
+                     f"targ v(a) val={b * vdd:.6g} {sense}=1")
+    r = run_deck(tmp_path / "ramp", "\n".join(lines + [".end", ""]), ["s_rise", "s_fall"], PDK_ROOT)
+    assert r["s_rise"] * 1e9 == pytest.approx(slew, rel=0.01)
+    assert r["s_fall"] * 1e9 == pytest.approx(slew, rel=0.01)
 
 
 def test_missing_kit_model_fails():
@@ -186,27 +306,53 @@ def test_worst_of_nothing_fails():
         pulse.worst([])
 
 
-def synthetic_done(width_state0, width_state1, cap_rise):
+def synthetic_done(width, cap_rise):
     """Finished jobs of a one-slew, one-load toggle cell with the given
-    pulse widths per state and clock-rise charges per state."""
+    least pulse width and clock-rise charges per state."""
     point = {"delay_rise": 0.2, "delay_fall": 0.1, "slew_rise": 0.03, "slew_fall": 0.02,
              "energy_rise": 0.02, "energy_fall": 0.01, "clock_fall_energy": {1: 0.01, 0: 0.008},
              "clock_cap_rise": cap_rise, "clock_cap_fall": [0.007, 0.007]}
     done = {("arc", "Q", 0, 0): point, ("leakage",): {(0, 0): 1.0, (1, 1): 2.0, (0, 1): 3.0, (1, 0): 4.0}}
     for high in (True, False):
-        done[("pulse", high, 0, 0)] = width_state0
-        done[("pulse", high, 0, 1)] = width_state1
+        done[("pulse", high, 0)] = width
     return done
 
 
-@pytest.mark.parametrize("w0,w1", [(0.10, 0.13), (0.13, 0.10)])
-def test_cell_pulse_width_is_the_worse_state(w0, w1):
+@pytest.mark.parametrize("caps", [[0.007, 0.008], [0.008, 0.007]])
+def test_cell_pulse_width_and_clock_cap(caps):
     settings = {"clock": "CI", "state_net": "z", "outputs": {"Q": "IQ"}}
     grid = {"slew_ns": [0.06], "load_pf": [0.005], "width_slew_ns": [0.06]}
-    r = toggle_results(settings, grid, synthetic_done(w0, w1, [0.007, 0.008]))
+    r = toggle_results(settings, grid, synthetic_done(0.13, caps))
     assert r["least_pulse_width"]["high"] == [0.13]
     assert r["pulse_width"]["high"] == [pulse.liberty_width(0.13)]
     assert r["clock_cap"]["rise"] == 0.008
+
+
+def fake_pulse_works(least, runs):
+    """works() of char/pulse.py for a bit that needs LEAST[state] ns."""
+    def works(bench, cell, slew, width, high, state, loads_pf, folder):
+        runs.append((state, width))
+        return width >= least[state]
+    return works
+
+
+@pytest.mark.parametrize("least", [{0: 0.10, 1: 0.13}, {0: 0.13, 1: 0.10}])
+def test_least_pulse_width_is_the_worse_state(monkeypatch, least):
+    """Widths that work from both states: the greater state's least width,
+    to the bisection's step (the upper end / 256), from either order, in
+    fewer runs than a bisection for each state (2 x 9)."""
+    runs = []
+    monkeypatch.setattr(pulse, "works", fake_pulse_works(least, runs))
+    width = pulse.least_width(SimpleNamespace(cell="x"), {}, 0.06, True, {}, Path("x"))
+    step = (pulse.FIRST_TRY_NS + 0.1) / 2 ** pulse.STEPS
+    assert 0.13 <= width < 0.13 + step
+    assert len(runs) <= 14
+
+
+def test_pulse_width_that_never_works_fails(monkeypatch):
+    monkeypatch.setattr(pulse, "works", fake_pulse_works({0: 0.1, 1: 99.0}, []))
+    with pytest.raises(CharError, match="from state 1: no pulse width found"):
+        pulse.least_width(SimpleNamespace(cell="x"), {}, 0.06, True, {}, Path("x"))
 
 
 def test_liberty_width_margin_rounds_up():

@@ -162,13 +162,17 @@ def fake_works(threshold, calls):
     return works
 
 
-@pytest.mark.parametrize("threshold", [0.0423, -0.0615, 0.2874])
-def test_bisection_finds_the_least_time(monkeypatch, threshold):
+@pytest.mark.parametrize("threshold,runs", [(0.0423, 9), (-0.0615, 9), (0.2874, 16), (-0.15, 18)])
+def test_bisection_finds_the_least_time(monkeypatch, threshold, runs):
+    """Inside the first bracket (-0.1 to 0.25 ns at these slews) no end is
+    tried; past either end the end is tried, pushed out and the bisection
+    run again. The times are a bisection's with its ends tried first
+    (11 and 11, 11 and 12 runs)."""
     calls = []
     monkeypatch.setattr(setup_hold, "works", fake_works(threshold, calls))
     t = setup_hold.least_time(BENCH, {}, "setup", 1, 0.06, 0.06, Path("x"))
     assert threshold <= t <= threshold + max(1e-3, 0.02 * abs(t)) + 1e-12
-    assert len(calls) <= 2 + setup_hold.MOST_STEPS + 2 * setup_hold.WIDEN
+    assert len(calls) == runs
 
 
 def test_bisection_without_a_working_end_fails(monkeypatch):
