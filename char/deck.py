@@ -9,10 +9,11 @@ from pathlib import Path
 from char.spice import OPTIONS, subckt_ports
 
 SUPPLIES = {"VDD", "VSS"}
-# Largest time step of every run (ns). A fifth of the ramp at the fast slews
-# (3.3 ps at 10 ps) moved no delay or slew by more than 0.2 % or 0.08 ps at
-# twice the CPU; 20 ps moved them by up to 0.3 ps (doc/characterisation.md).
-STEP_NS = 0.01
+# Largest time step of every run (ns). Against 10 ps (and a fifth of the
+# ramp below 50 ps slews) it moved no delay or slew by more than 0.35 ps or
+# 0.25 % at two thirds of the CPU; 50 ps moved slews by 2 ps
+# (doc/characterisation.md).
+STEP_NS = 0.02
 LV_MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 PLAIN_VALUE = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?[a-zA-Z]*")
 

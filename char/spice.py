@@ -95,11 +95,10 @@ def pick(results, wanted, where):
     for name in wanted:
         value = results.get(name.lower())
         if value is None:
-            raise CharError(f"{where}: measurement {name}: no output (see run.log)")
-        if isinstance(value, Printed):
-            raise CharError(f"{where}: measurement {name}: ngspice printed {value} (see run.log)")
-        if not math.isfinite(value):
-            raise CharError(f"{where}: measurement {name}: ngspice printed {value} (see run.log)")
+            raise CharError(f"{where}: measurement {name} did not come out: no output (see run.log)")
+        if isinstance(value, Printed) or not math.isfinite(value):
+            raise CharError(f"{where}: measurement {name} did not come out: ngspice printed {value} "
+                            f"(see run.log)")
     return {name: results[name.lower()] for name in wanted}
 
 

@@ -52,7 +52,7 @@ c1 b 0 1p
 def test_measurement_that_never_crosses_fails_as_printed(tmp_path):
     """ngspice prints '.meas tran t_never ... failed!'; the error says so,
     not that a threshold was never crossed."""
-    with pytest.raises(CharError, match="measurement t_never: ngspice printed failed") as err:
+    with pytest.raises(CharError, match="measurement t_never did not come out: ngspice printed failed") as err:
         run_deck(tmp_path / "run", RC_DECK, ["t_half", "t_never"], PDK_ROOT)
     assert "run/deck.sp" in str(err.value) and "threshold" not in str(err.value)
 
@@ -103,13 +103,13 @@ def test_cut_exponent_from_ngspice_fails_naming_the_deck(tmp_path, monkeypatch):
 @pytest.mark.parametrize("printed", ["nan", "-nan", "inf"])
 def test_nan_is_named_as_printed(tmp_path, monkeypatch, printed):
     fake_ngspice(monkeypatch, f"t_half = 1.2e-9\ndelay = {printed}\n")
-    with pytest.raises(CharError, match=rf"measurement delay: ngspice printed {printed} "):
+    with pytest.raises(CharError, match=rf"measurement delay did not come out: ngspice printed {printed} "):
         run_deck(tmp_path / "run", RC_DECK, ["t_half", "delay"], PDK_ROOT)
 
 
 def test_missing_output_is_named(tmp_path, monkeypatch):
     fake_ngspice(monkeypatch, "t_half = 1.2e-9\n")
-    with pytest.raises(CharError, match="measurement delay: no output") as err:
+    with pytest.raises(CharError, match="measurement delay did not come out: no output") as err:
         run_deck(tmp_path / "run", RC_DECK, ["t_half", "delay"], PDK_ROOT)
     assert "threshold" not in str(err.value)
 
@@ -147,7 +147,7 @@ def test_sessions_for_two_circuits_taking_turns(tmp_path):
 
 
 def test_session_measurement_that_fails_is_named(tmp_path):
-    with shared_session(PDK_ROOT), pytest.raises(CharError, match="t_cross: ngspice printed failed"):
+    with shared_session(PDK_ROOT), pytest.raises(CharError, match="t_cross did not come out: ngspice printed failed"):
         run_deck(tmp_path / "s", rc_deck(level=2.0), ["t_cross"], PDK_ROOT)
 
 
