@@ -9,10 +9,10 @@ from pathlib import Path
 from char.spice import OPTIONS, subckt_ports
 
 SUPPLIES = {"VDD", "VSS"}
-# Largest time step of every run (ns). Against 10 ps (and a fifth of the
-# ramp below 50 ps slews) it moved no delay or slew by more than 0.35 ps or
-# 0.25 % at two thirds of the CPU; 50 ps moved slews by 2 ps
-# (doc/characterisation.md).
+# Largest time step of every run (ns). Against the steps before (10 ps, and
+# a fifth of the ramp below 50 ps slews) it moved no delay by more than
+# 0.32 ps and no transition by more than 1 %, at two thirds of the CPU; 50 ps
+# moved slews by 2 ps (doc/characterisation.md, Cost).
 STEP_NS = 0.02
 LV_MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 PLAIN_VALUE = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?[a-zA-Z]*")

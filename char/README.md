@@ -16,21 +16,33 @@ lib/. `make` uses the defaults.
 |---|---|
 | cells.toml | the grid (input slew by load, pulse-width slews) and each cell's kind, pins, state node and outputs |
 | corners.py | the corners of signoff/slices.limits.toml and their model lines |
-| spice.py | one ngspice run in a folder of its own: deck, .spiceinit, .meas results |
+| spice.py | one ngspice run in a folder of its own: deck, .spiceinit, .meas results; sessions that run a series of decks in one ngspice |
 | deck.py | deck text: models, netlist, the cell as xdut, supplies, straight ramps |
 | toggle.py | one table point of a toggle bit: delays, slews, energies, clock charge |
 | sequence.py | one run through a sequence of input events, a window each: energy, pin charge, levels, an arc |
 | shift.py | cnt_sh (kind shift): its two modes' arcs, pin events, mode changes, leakage; its runs and figures |
 | setup_hold.py | setup and hold of a data pin to its clock, by bisection |
 | tbuf.py | col_tbuf (kind tbuf): A to Z, enable and disable, Z's capacitance off, leakage; its runs and figures |
-| pulse.py | least clock pulse widths, by bisection (a data clock with its data following) |
+| pulse.py | least clock pulse widths from both states, by one bisection (a data clock with its data following) |
 | leakage.py | supply current in each state |
-| characterise.py | every run of every corner in one pool; writes the Liberty and build/char/CORNER.json |
+| characterise.py | every run of every corner in one pool, a session to each task; writes the Liberty and build/char/CORNER.json |
 | liberty.py | Liberty text |
 | grid_check.py | the tables between their grid points against fresh runs |
 | liberty_read.py | reads Liberty into groups (ours and the kit's) |
 | specify.py | build/verilog/CELL.v: the function with specify delays |
 | datasheet.py | doc/datasheet.md from our Liberty and the kit's |
+
+## Runs
+
+Every measurement is a transient of a deck of its own (deck.sp in its run
+folder, with run.log), at steps of at most 20 ps, one ngspice thread. A pool
+task (a bisection, or a row of table points over the loads) keeps one
+ngspice per circuit in pipe mode and only alters sources and loads between
+its decks, so the kit's models are read once a task; the figures are those
+of a separate `ngspice -b deck.sp` of each, bit for bit. A netlist of
+sg13_lv_nmos and sg13_lv_pmos only is read with the lv MOS library alone.
+A measurement that ngspice prints as failed or nan, or not at all, or as a
+number cut short, stops the run with the deck's name and what was printed.
 
 ## What each figure is
 
@@ -55,11 +67,12 @@ lib/. `make` uses the defaults.
   greater of the two states, `capacitance` their mean.
 - Minimum pulse width (min_pulse_width, rise_constraint the high pulse,
   fall_constraint the low one): the least width between 50 % points at
-  which a pulse from either state, and a full cycle after it, leave every
-  output within 10 % of the rail the function says; bisection to 1/256 of
-  its upper end; the Liberty figure is 1.15 times the greater of the two
-  states, up to a whole ps. signoff's arcs check wants the cell to work at
-  the figure and fail 30 % short of it.
+  which a pulse from each state, and a full cycle after it, leave every
+  output within 10 % of the rail the function says; one bisection to 1/256
+  of its upper end in which a width works when it works from both states,
+  so it ends at the greater state's least width; the Liberty figure is
+  1.15 times that, up to a whole ps. signoff's arcs check wants the cell to
+  work at the figure and fail 30 % short of it.
 - Leakage: the supply current averaged over the last 0.3 us of a 3 us rest
   in each state (clock low or high, state 0 or 1), times vdd.
 - tap_slice and fill_slice: area and supply pins only; their extracted

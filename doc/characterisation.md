@@ -64,7 +64,8 @@ Scratch runs at tt and ss on build/extracted/cnt_tspc.spice, not kept:
   nodes B2 and C3 settle through the weak keepers) and 0.2 % between 3 ns
   and 6 ns: char/ rests 3 ns.
 - Time step: steps of up to 20 ps moved no delay or slew by more than
-  0.1 % against 0.5 ps; char/ takes at most a fifth of the ramp or 10 ps.
+  0.1 % against 0.5 ps. char/ took at most a fifth of the ramp or 10 ps
+  until the CPU repair (see Cost), and 20 ps in every run since.
 - Leakage rests: after a clock edge the supply current falls for about a
   microsecond; rests of 1 us and 3 us differ by up to 6 %, 50 ns and 3 us
   by up to a factor 3: char/ rests 3 us. signoff's leakage items agreed
@@ -234,21 +235,87 @@ col_tbuf).
 
 ## Cost
 
-One `make` characterises tt and ss in one pool of ngspice runs, one
-thread each: 144 table points, 32 pulse-width bisections of about ten runs
-each, two leakage runs, then 100 grid-check runs. On 8 cores: about 46 s
-and 12 s (the build of this issue); the pulse-width bisections are the
-longest jobs and start first.
+`make` characterises tt and ss in one pool of ngspice runs, CHAR_JOBS at a
+time and one thread each, and then runs the grid check the same way. Both
+print their tasks done of planned and, at the end, the ngspice CPU by kind
+of job.
 
-cnt_sh adds, per corner, 288 table points (CI and SCK to Q and QN, about
-1.2 s each), 64 setup and hold bisections and 32 pulse-width ones (about
-12 tries each, 0.45 s and 0.9 s a try), six pin-event and twelve
-mode-change runs and a 36 us leakage run (21 s); col_tbuf 144 table points,
-disable, capacitance and leakage runs. The trial runs on the extracted
-netlists took 1355 and 1508 s of CPU for both cells at tt and ss (11 min 46 s
-and 13 min 2 s on 2 workers while other runs shared the machine, so about 3
-min on 8), and their grid check 235 and 255 s (about 2 min on 2).
-That is more than the 5 minutes that architecture, section 10, gives the
-whole `make`; the setup and hold bisections (64 of about 12 tries of 0.45 s
-a corner, roughly half of cnt_sh's time) are where a smaller table or a
-coarser resolution would save most.
+The CPU of a run goes into reading the kit's model libraries (about 0.5 s
+with all six, 0.3 s with the lv MOS library alone) and into the transient,
+nearly all of which is device evaluation at every time step: in a pulse
+try at slew 10 ps, `.option acct` gave 1.0 s of matrix load in 1.1 s of
+analysis, over 2284 steps of 3.3 ps. Most runs are tries of the setup and
+hold and pulse-width bisections, and in a setup try the model reading was
+about half of the CPU.
+
+### The repair of the CPU time
+
+Five changes, none to a table, an index, a definition or a bar:
+
+| change | what it saves |
+|---|---|
+| a netlist of sg13_lv_nmos and sg13_lv_pmos only is read with the lv MOS library alone | 0.2 s of every run |
+| each pool task (a bisection, or a row of table points over the loads) keeps one ngspice per circuit in pipe mode and alters the sources and loads between decks | the model reading of every run after a task's first |
+| a pulse width is bisected over both states at once: a width works when it works from each, the state that failed last tried first | 13 or 14 runs where the two bisections took 18, for the same widths |
+| setup and hold: an end of the first bracket is tried only if the bisection ends on it | two runs of about eleven, for the same times |
+| the largest time step is 20 ps in every run (it was 10 ps, and a fifth of the ramp below slews of 50 ps outside setup and hold) | about a third of each transient |
+
+The session runs give the figures of separate runs bit for bit: a full
+characterisation with the first two changes alone (a scratch run of
+2026-12-20, 10:12, not kept) wrote a Liberty identical in all 2249 figures
+of each corner to the one of 97b7126, and
+tests/test_char.py compares the two ways on an RC deck. The bisections over
+both states and with untried ends try exactly the widths and times that
+the old bisections tried, in fewer runs (tests/test_char.py and
+tests/test_char_sh.py against fake tries in both orders; a setup and hold
+bracket with a wrong end costs one bisection more, which happens for the
+hold of D falling where both slews are 10 or 60 ps). Only the step moves
+numbers.
+
+CPU is user plus system time of the make target and its children
+(`/usr/bin/time`), with 4 jobs on the shared 8-core machine:
+
+| run (2026-12-20) | load average | characterise | grid check | together |
+|---|---|---|---|---|
+| before, 97b7126, 09:41 | 8 to 13 | 62.5 min | 10.2 min | 72.7 min |
+| before, 97b7126 again (a copy of its char/), 10:57 | 4 to 11 | 53.3 min | 11.5 min | 64.8 min |
+| first four changes and a 10 ps step, c2f70cf, 10:35 | 2 to 5 | 39.5 min | 8.7 min | 48.2 min |
+| after, fd0516e, 10:47 | 2 to 8 | 28.9 min | 5.8 min | 34.7 min |
+
+The machine was shared, and the same commit took 72.7 and 64.8 minutes
+under different loads. Against those two runs the repair saves 52 % and
+46 % in all, 54 % and 46 % of the characterisation and 43 % and 50 % of the
+grid check, so the goal of half is met against the first and missed by 4
+points against the second. At fd0516e the characterisation's CPU went to
+the pulse widths (9.8 min), setup and hold (6.4), the CI and SCK arcs (5.1
+and 2.9), col_tbuf (1.6), the leakage runs (2.0) and the pin and mode
+events (1.1); the wall time was 7.4 min for characterisation and 1.5 min
+for the grid check.
+
+### What the step moved
+
+The Liberty of fd0516e against that of 97b7126, figure by figure (2249 a
+corner): all but 13 agree within 1 % or, for a time, 0.5 ps, the bar of
+signoff's rebuilt check. The 13:
+
+- Five setup and hold figures of D (tt: setup of D rising at D slew 1 ns
+  and SCK slew 10 ps, 272 to 268 ps; hold of D rising at 10 ps and 1 ns,
+  350 to 346 ps, and at 400 ps and 10 ps, 33 to 32 ps; ss: setup of D
+  rising at 400 and 10 ps, 266 to 263 ps, and at 400 and 400 ps, 243 to
+  240 ps). A try within a bisection step of the threshold came out the
+  other way. These five least times moved by at most 3.6 ps, less than one
+  step (2 % of the time); the other 123 did not move, nor did any least
+  pulse width but the next one.
+- cnt_tspc's low pulse width at slew 10 ps, tt: 95 to 94 ps, the least
+  width 0.85 ps (one bisection step) lower and the figure rounded up to a
+  whole ps.
+- col_tbuf's internal energy of Z rising, from A and from OE, at slews 400
+  ps and 1 ns and the two largest loads (seven figures, 1.0 to 1.9 %, at
+  most 0.1 fJ). The figure is the supply's energy less the load's C V^2
+  (29 to 72 fJ at those loads), so 0.1 % of the energy the run integrates
+  is 2 % of what is left. With the 10 ps step (c2f70cf) these moved by at
+  most 0.8 %.
+
+The delay tables moved by at most 0.32 ps (0.25 %), the transition tables
+by at most 0.99 ps and never by more than 1 %. The grid check passed at
+fd0516e, 800 values at each corner with no miss.
