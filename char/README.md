@@ -10,21 +10,33 @@ could not be installed (doc/characterisation.md).
 |---|---|
 | cells.toml | the grid (input slew by load, pulse-width slews) and each cell's kind, pins, state node and outputs |
 | corners.py | the corners of signoff/slices.limits.toml and their model lines |
-| spice.py | one ngspice run in a folder of its own: deck, .spiceinit, .meas results |
+| spice.py | one ngspice run in a folder of its own: deck, .spiceinit, .meas results; sessions that run a series of decks in one ngspice |
 | deck.py | deck text: models, netlist, the cell as xdut, supplies, straight ramps |
 | toggle.py | one table point of a toggle bit: delays, slews, energies, clock charge |
 | sequence.py | one run through a sequence of input events, a window each: energy, pin charge, levels, an arc |
 | shift.py | cnt_sh (kind shift): the arcs of both modes, pin events, mode changes and leakage, with their runs and figures |
 | setup_hold.py | setup and hold of a data pin to its clock, by bisection |
 | tbuf.py | col_tbuf (kind tbuf): A to Z, enable and disable, Z's capacitance with the driver off and leakage, with their runs and figures |
-| pulse.py | least clock pulse widths, by bisection (a data clock with its data following) |
+| pulse.py | least clock pulse widths from both states, by one bisection (a data clock with its data following) |
 | leakage.py | supply current in each state |
-| characterise.py | every run of every corner in one pool, then the Liberty and build/char/CORNER.json |
+| characterise.py | every run of every corner in one pool, one ngspice session a task, then the Liberty and build/char/CORNER.json |
 | liberty.py | Liberty text |
 | grid_check.py | the tables between their grid points against fresh runs |
 | liberty_read.py | reads Liberty into groups (ours and the kit's) |
 | specify.py | build/verilog/CELL.v: the function with specify delays |
 | datasheet.py | doc/datasheet.md from our Liberty and the kit's |
+
+## Runs
+
+Every measurement is a transient of a deck of its own (deck.sp in its run
+folder, with run.log), at steps of at most 20 ps, one ngspice thread. A pool
+task (a bisection, or a row of table points over the loads) keeps one
+ngspice per circuit in pipe mode and only alters sources and loads between
+its decks, so the kit's models are read once a task; the figures are those
+of a separate `ngspice -b deck.sp` of each, bit for bit. A netlist of
+sg13_lv_nmos and sg13_lv_pmos only is read with the lv MOS library alone.
+A measurement that ngspice prints as failed or nan, or not at all, or as a
+number cut short, stops the run with the deck's name and what was printed.
 
 ## What each figure is
 
@@ -38,7 +50,7 @@ ramp whose 0-100 % time is the slew / 0.6.
 | output energy (internal_power of Q and of QN from CI) | The supply's energy over the window of the edge that switches the output, less the load's C V^2 where the output rises. The event switches Q and QN together, and each table holds the whole cell's energy of it, as the kit's Liberty does and as signoff's arcs check measures it. |
 | clock pin energy | The falling edge, which switches no output, in each state (`when` Q and !Q). Its rising edge is in the outputs' tables (0 here). |
 | clock capacitance | The charge the clock's source gives over an edge's window, divided by vdd, at a slew of 60 ps and the least load. Rise and fall are each the greater of the two states, and `capacitance` is their mean. |
-| minimum pulse width (min_pulse_width, rise_constraint the high pulse, fall_constraint the low one) | The least width between 50 % points at which a pulse from either state, and a full cycle after it, leave every output within 10 % of the rail that the function gives. It is found by bisection to 1/256 of its upper end. The Liberty figure is 1.15 times the greater of the two states, rounded up to a whole ps. signoff's arcs check wants the cell to work at the figure and to fail 30 % short of it. |
+| minimum pulse width (min_pulse_width, rise_constraint the high pulse, fall_constraint the low one) | The least width between 50 % points at which a pulse from each state, and a full cycle after it, leave every output within 10 % of the rail that the function gives. One bisection to 1/256 of its upper end finds it, where a width works only if it works from both states, so it ends at the greater state's least width. The Liberty figure is 1.15 times that, rounded up to a whole ps. signoff's arcs check wants the cell to work at the figure and to fail 30 % short of it. |
 | leakage | The supply current averaged over the last 0.3 us of a 3 us rest in each state (clock low or high, state 0 or 1), times vdd. |
 
 tap_slice and fill_slice get their area and supply pins only. Their
