@@ -20,6 +20,8 @@ LIBS    := build/lib/slices_tt_1p20V_25C.lib build/lib/slices_ss_1p08V_125C.lib
 TYPICAL := build/lib/slices_tt_1p20V_25C.lib
 # ngspice runs at a time in characterisation, one thread each
 CHAR_JOBS ?= $(shell nproc)
+# pytest workers
+TEST_JOBS ?= $(shell nproc)
 # Trial grid replacing char/cells.toml's, for a throwaway tree only. make does
 # not rebuild the Liberty when it is unset again.
 CHAR_GRID ?=
@@ -118,7 +120,7 @@ views: build
 	cp build/doc/datasheet.md doc/datasheet.md
 
 test: build
-	$(PY) -m pytest tests
+	$(PY) -m pytest -n $(TEST_JOBS) tests
 
 # the rule-table test alone (signoff's [[fault]] rule_value_changed runs it)
 test-rules: build/rules.json

@@ -291,8 +291,13 @@ well, none with a traceback). R6 to R8 survived a random draw of eight faults
      - char/spice.py reads a number whose exponent was cut off, and reports
        "never crossed" where ngspice printed no output or nan.
      - medium
-     - R4_FIX
-     - R4_TEST
+     - char/spice.py reads a value only if it is a whole number and stops,
+       naming the deck and the log line, on one cut short; a wanted
+       measurement that ngspice printed as failed, nan or not at all is
+       named as exactly that.
+     - tests/test_char.py::test_cut_number_is_refused_naming_deck_and_line,
+       test_cut_exponent_from_ngspice_fails_naming_the_deck,
+       test_nan_is_named_as_printed and test_missing_output_is_named.
    * - R5
      - A misspelt cell name in a generator fails only later, in layout.lef.
      - low
@@ -322,8 +327,13 @@ well, none with a traceback). R6 to R8 survived a random draw of eight faults
      - A 20-80 % slew read as 10-90 % was caught by the arcs check with
        only 3.5 ps to spare.
      - medium
-     - R8_FIX
-     - R8_TEST
+     - A test holds the deck's straight ramp to the 20-80 % slew: its
+       0-100 % time must be the slew over 0.6, and a simulated ramp must
+       cross 20 % and 80 % one slew apart within 1 %.
+     - tests/test_char.py::test_ramp_takes_the_slew_over_0_6_from_0_to_100_percent
+       and test_simulated_ramp_has_the_slew_from_20_to_80_percent; with
+       0.8 in place of 0.6 in a scratch copy all seven cases failed (the
+       simulated reading at 0.75 of the slew).
    * - R9
      - While LOAD and LOADN disagree, K divides between SCK and CI; the
        4-bit bench drove SCK, LOAD and LOADN from ideal sources and could

@@ -56,7 +56,7 @@ copies in build/.
 ## Requirements
 
 - `python3.11` on PATH, and PyPI for the first `make`, which fetches
-  klayout, numpy, pytest and lclayout, and setuptools for the editable
+  klayout, numpy, pytest, pytest-xdist and lclayout, and setuptools for the editable
   install.
 - The PDK at `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to /opt/pdk). The
   rule table (build/rules.json) records a digest of every kit file it read,

@@ -292,6 +292,22 @@ and 2.9), col_tbuf (1.6), the leakage runs (2.0) and the pin and mode
 events (1.1); the wall time was 7.4 min for characterisation and 1.5 min
 for the grid check.
 
+The same comparison on the unloaded machine, one run after the other with
+8 jobs (`make -j8 build`, 2026-12-20). The run before started from an empty
+build/ and so also drew and extracted the slices (not measured apart; the
+generators and extractions are estimated at one to two minutes of CPU). The
+run after found them built and only characterised, checked the grid and wrote the models and datasheet again.
+
+| run | CPU | wall |
+|---|---|---|
+| before, 97b7126, started 11:26 | 81.4 min | 11.7 min |
+| after, 5729013 (fd0516e merged), started 11:21 | 36.7 min | 5.0 min |
+
+That is 55 % less CPU. With 8 jobs a run takes more CPU than with 4 on
+this machine, so these figures are not comparable with the table above.
+In the 5729013 run the characterisation took 28.7 min of ngspice CPU and
+the grid check 3.2 and 3.1 min (its own printout).
+
 ### What the step moved
 
 The Liberty of fd0516e against that of 97b7126, figure by figure (2249 a

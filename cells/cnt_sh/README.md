@@ -115,7 +115,9 @@ notches and small areas.
 - `signoff run signoff/slices.toml` in the checkout (2026-12-20, after the
   characterisation): drc, lvs, pex, lef, abutment, original, logic,
   liberty, arcs, rebuilt, goals and faults pass with cnt_sh in the library.
-  The goal cnt_sh.area_um2 (at most 52.62) passes at 52.618.
+  The goal cnt_sh.area_um2 was then at most 52.62 and passed at 52.618.
+  The locked goal is now 43.55 um^2 (24 sites), so its row
+  slices:goals:cnt_sh.area_um2 is open again.
 - Circuit benches on the extracted netlist, at tt and ss: the row
   mode_change_sh4 (benches/mode_sh4.sp: a 4-bit column, words 0x0, 0x7 and
   0xA, LOADN -100, 0 and +100 ps from LOAD's complement, CI0 low and high,
