@@ -233,9 +233,12 @@ Findings of the design review
      - CI took 12.3 minutes on 8 cores at 54ac908, make 6.4 and make test
        3.9 against 5 and 2; about 45 minutes on 2 cores.
      - medium
-     - Characterisation CPU halved with no table coarsened; the fresh-clone
-       check moved to .ci/clean-tree.
-     - doc/ci-times.md; doc/characterisation.md gives the CPU minutes.
+     - Characterisation in one ngspice session a task, with no table
+       coarsened: the build's CPU went from 81.4 to 36.7 minutes (8 jobs,
+       97b7126 and 5729013). The fresh-clone check moved to .ci/clean-tree;
+       pytest runs on every core.
+     - CI at ae77efb: make 5.5 minutes (still 0.5 over), make test 1.4
+       (doc/ci-times.md, doc/characterisation.md).
    * - G4
      - A 16-bit chain of cnt_sh reads right only to 2135 MHz at tt (kit
        chain 3018 MHz) because stage 1 sees the state through Q, QN and a

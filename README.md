@@ -37,13 +37,15 @@ installs the project into it (`pip install -e '.[test]'`, every version pinned
 in pyproject.toml); pip prints each package as it comes, about a minute in
 all. Then the rule table, the five slices and their LEF views are built,
 `signoff extract` writes the netlists that char/ characterises with ngspice
-at tt and ss into Liberty, and the Verilog models and the datasheet follow
-(about six minutes on 8 cores, most of it characterisation; doc/ci-times.md); `signoff run signoff/slices.toml`
-judges them (a few minutes, most of it the faults).
+at tt and ss into Liberty, and the Verilog models and the datasheet follow.
+On 8 cores this takes about five minutes, most of it characterisation, and
+`signoff run signoff/slices.toml` takes about five more (doc/ci-times.md
+names the run).
 
 `bash .ci/run` does what CI does. It installs what the machine lacks
-(Debian packages too), then runs `make build`, `make test` and `signoff run`
-and prints the minutes of each step.
+(Debian packages too), runs `make build`, checks that the build left the
+work tree as committed (.ci/clean-tree), then runs `make test` and
+`signoff run`, and prints the minutes of each step.
 
 Other targets are `make build` (views only), `make signoff` (sign-off only),
 `make setup` (the venv only), `make clean` and `make views`. `make views`
@@ -72,11 +74,12 @@ copies in build/.
 `signoff run signoff/slices.toml` judges the library against the locked
 specification. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off.
-Today the run ends `SIGNOFF OPEN`: drc, lvs, pex, lef, abutment, original,
-logic, liberty, arcs, rebuilt, lock and faults pass for the cells drawn so
-far, and everything else (the routed block, the spec rows of cells not built
-yet) fails on an item that stands, with its reason,
-in signoff/pending; CI prints that list.
+The run ends `SIGNOFF OPEN` today (doc/ci-times.md names the run). drc,
+lvs, pex, lef, abutment, original, logic, liberty, arcs, rebuilt, lock and
+faults pass for the cells drawn so far. Everything else (the routed block,
+the spec rows of cells not built yet and cnt_sh's area goal) fails on an
+item that stands, with its reason, in signoff/pending, and CI prints that
+list.
 `SIGNOFF FAIL` means that an item failed that no open row covers, because
 something that passed before broke or a new item fails. The `FAIL  CHECK`
 line above the verdict and build/signoff/slices/report.json name it.

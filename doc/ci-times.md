@@ -1,66 +1,73 @@
 # CI times
 
-Run: `bash .ci/run` on a fresh clone of main at commit 54ac908, with an
-empty HOME and no .venv, 2026-12-20, nproc 8 (the log's own lines). Verdict
-of the sign-off step: SIGNOFF OPEN (12 passed; open: routed, spec, each
-failing item on a row of signoff/pending; lock not applicable in a clone
-outside the shared folder, passing in the project's own checkout).
-make test: 311 passed. CI: CI PASSED, 12.3 minutes in all.
+The run below is `bash .ci/run` with CI=true and an empty HOME, on a fresh
+clone of main at commit ae77efb beside the shared folder, with no .venv, on
+the 8-core machine of 2026-12-20 while nothing else ran. The sign-off step
+ended SIGNOFF OPEN (12 checks passed; routed, spec and goals open, each
+failing item on a row of signoff/pending), make test ended "468 passed",
+and CI ended "CI PASSED".
 
-| CI step | minutes | budget (architecture, section 10) |
+| CI step | minutes | budget |
 |---|---|---|
-| install (machine tools present; `make setup`: venv, `pip install -e '.[test]'`) | 0.6 | 2 |
-| make (`make -j8 build`: rule table, five slices, LEF, extraction, characterisation at tt and ss, grid check, Verilog, mode-change diagram, datasheet) | 6.4 | 5 |
-| make test (pytest, 311 tests) | 3.9 | 2 |
-| signoff run, whole, with five faults | 1.4 | 6 |
-| total | 12.3 | 15 (bound 30) |
+| install (machine tools present; `make setup`: venv and `pip install -e '.[test]'`) | 1.1 | 2 |
+| make (`make -j8 build`: rule table, five slices, LEF, extraction, characterisation at tt and ss, grid check, Verilog, mode-change diagram, datasheet) | 5.5 | 5 |
+| clean tree (.ci/clean-tree: `git status --porcelain` after the build) | 0.0 | |
+| make test (pytest on 8 workers, 468 tests) | 1.4 | 2 |
+| signoff run, whole, with seven faults | 3.2 | 6 |
+| total | 11.2 | 15 (bound 30) |
 
-Two steps break their budgets in this run; the whole stays within the 15
-minutes on 8 cores.
+## What still breaks a budget
 
-- make, 6.4 of 5 minutes: the characterisation of cnt_sh and col_tbuf.
-  `make build` in the checkout took 44.6 minutes of CPU (6.1 minutes on 8
-  cores, 2026-12-20), against 1.4 minutes for the whole `make` at commit
-  f591ec5. cnt_sh's setup and hold bisections of D to SCK (64 of about 12
-  ngspice runs a corner) are about half of its share, and its four 6 by 6
-  arc tables (CI and SCK to Q and QN) most of the rest; the grid check
-  runs 800 table values at grid-cell centres (0 misses at tt and ss).
-  doc/characterisation.md gives the count of runs of each kind.
-- make test, 3.9 of 2 minutes: tests/test_build.py's fresh-clone build
-  (about 1.9 minutes, on a 2 by 2 characterisation grid,
-  tests/cases/char/quick_grid.toml; with the library's 6 by 6 grid it
-  would take about as long as `make`), tests/test_char_sh.py (about 23 s,
-  its second simulations most of it), tests/test_col_tbuf.py's schematic
-  runs at tt and ss (about 26 s) and tests/test_mode_sh4.py's runs of the
-  mode-change and hold decks (about 28 s), each from runs of 2026-12-20 in
-  the checkout.
+make takes 5.5 of its 5 minutes. The characterisation is bound by CPU: in
+this run its ngspice runs took 29.0 CPU minutes and the grid check 6.0
+(their own printouts), which is about 4.4 minutes on 8 cores once the pool
+is full. Before the pool starts, the rule table, the five generators (cnt_sh
+alone takes about 20 s) and the extractions run with most cores idle, and
+the pool's last bisections leave cores idle at its end. The largest shares
+left are the pulse-width bisections (9.9 CPU minutes) and the setup and hold
+bisections of cnt_sh (6.5). doc/characterisation.md gives the CPU of the
+build before and after this issue's repair (81.4 and 36.7 minutes with 8
+jobs).
 
-On a machine with 2 cores, about four times slower, 12.3 minutes would
-become about 45, past the bound of 30 and within the brief's hard limit of
-60: the characterisation is the step to shorten first (a coarser setup and
-hold table, or fewer bisection steps), and the plan's table of budgets is
-for the lead to change.
+On a machine with 2 cores the make step would take roughly four times as
+long, about 20 minutes, so the whole run would be near 40 minutes, past the
+bound of 30 and within the hard limit of 60. The characterisation is still
+the step to shorten first.
 
-| signoff check | seconds |
+## What changed since the last recorded run
+
+The run at 54ac908 took install 0.6, make 6.4, make test 3.9 and signoff
+run 1.4 minutes (12.3 in all, 311 tests).
+
+- make test no longer builds a fresh clone inside pytest (about 1.9
+  minutes). CI's own .ci/clean-tree step checks the same thing after `make
+  build`, and tests/test_ci_run.py holds it to failing on a changed or new
+  file. pytest now runs on every core (pytest-xdist), and the generators'
+  twin builds in tests/test_build.py run at once.
+- The characterisation keeps one ngspice session a task, reads the lv MOS
+  library alone for our netlists, bisects pulse widths over both states at
+  once, and steps at most 20 ps (doc/characterisation.md).
+- signoff's spec check went from 26 s to 131 s. The row mode_change_sh4 now
+  runs a 4-bit column on kit drivers with 12 more idle bits as the drivers'
+  load, and with the idle bits' CI at both levels, so 72 runs of a 16-bit
+  column where there were 36 runs of 4 bits.
+
+| signoff check (this run) | seconds |
 |---|---|
-| faults (five patched copies rechecked) | 42 |
-| logic | 39 |
-| arcs | 36 |
-| spec | 26 |
-| abutment | 16 |
-| drc | 9 |
-| lvs, pex, liberty | 1 each |
-| lef, original, rebuilt, goals, routed | 0 each |
+| spec | 131 |
+| arcs | 77 |
+| logic | 62 |
+| faults (seven patched copies rechecked) | 62 |
+| abutment | 25 |
+| drc | 14 |
+| lvs, pex | 2 each |
+| rebuilt, liberty | 1 each |
+| lef, original, lock, goals, routed | 0 each |
 
-The same run's other figures: the rows mode_change_sh4 (36 runs of a
-4-bit cnt_sh column, tt and ss), hold_cnt_sh and hold_cnt_tspc pass with
-0 bits; faults 5 of 5, load_data_swap caught by lvs of cnt_sh; arcs 143 of
-143 items; goals 1 of 1 (cnt_sh.area_um2 52.618, at most 52.62).
+The checks run side by side, so the step took 3.2 minutes, less than their
+sum.
 
-Earlier runs: at commit f591ec5 (issue "Characterisation"), install 0.7,
-make 1.4, make test 1.8 (207 passed), signoff run 0.7, 4.6 minutes in all;
-make test took 1.8 to 2.4 minutes across that issue's runs.
-
-Generation time of cnt_tspc, one process, 2026-12-20 (the run at commit
-03df41a): 11.9 s, almost all of it the routing of its nine signal nets.
-All slices now take the column pitch, 29 sites (13.92 um), set by cnt_sh.
+The same run's figures: mode_change_sh4 0 bits in each of its 72 runs,
+hold_cnt_sh and hold_cnt_tspc 0 bits at tt and ss; faults 7 of 7;
+arcs 143 of 143; goals 0 of 1 (cnt_sh.area_um2 52.618, at most 43.55, on
+its pending row).

@@ -118,11 +118,14 @@ notches and small areas.
   The goal cnt_sh.area_um2 was then at most 52.62 and passed at 52.618.
   The locked goal is now 43.55 um^2 (24 sites), so its row
   slices:goals:cnt_sh.area_um2 is open again.
-- Circuit benches on the extracted netlist, at tt and ss: the row
-  mode_change_sh4 (benches/mode_sh4.sp: a 4-bit column, words 0x0, 0x7 and
-  0xA, LOADN -100, 0 and +100 ps from LOAD's complement, CI0 low and high,
-  36 runs, no bit wrong) and hold_cnt_sh (benches/hold_sh.sp: CI or SCK
-  stopped at either level for 1 ms at 125 C, from either state, no bit
-  lost), in the same sign-off run.
+- Circuit benches on the extracted netlist, at tt and ss, in the CI run
+  at ae77efb (doc/ci-times.md): the row mode_change_sh4
+  (benches/mode_sh4.sp: a 4-bit column on kit drivers with 12 idle bits as
+  the rest of a 16-bit column, words 0x0, 0x7 and 0xA, LOADN -100, 0 and
+  +100 ps from LOAD's complement at the drivers' inputs, CI0 and the idle
+  bits' CI each low and high, 72 runs, no bit wrong) and hold_cnt_sh
+  (benches/hold_sh.sp: CI or SCK stopped at either level for 1 ms at
+  125 C, from either state, no bit lost). An earlier run on ideal sources
+  (36 runs, 2026-12-20) had no bit wrong either.
 - The fault load_data_swap (tests/faults/load_data_swap.patch) swaps LOAD
   and D in the pin table, and signoff's lvs of cnt_sh fails with it.
