@@ -69,9 +69,9 @@ TRACK_PINS = {"D": "D_IN", "Q": "D_OUT", "SCK": "SCK", "QN": "CI_OUT", "CI": "CI
 METAL3_PINS = {"LOAD": ("LOAD", 2.16), "LOADN": ("LOADN", 2.64)}
 
 
-# The wiring is drawn by hand, not maze-routed. The router of layout/route.py
-# found no routing of this cell at 25 to 29 sites in the runs made while it
-# was drawn, because about seven nets cross the middle of the cell where the
+# The wiring is listed net by net in wires(), not maze-routed. The router of
+# layout/route.py found no routing of this cell at 25 to 29 sites in the runs
+# made while it was drawn, because about seven nets cross the middle of the cell where the
 # template's Metal3 tracks leave only Metal1 and Metal2. The long nets ride
 # Metal3 beside those tracks (left of LOAD, right of NBIAS), which a slice
 # may use away from its tracks; the router still fills each net's notches.
