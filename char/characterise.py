@@ -1,5 +1,5 @@
 """Characterise the slices at every corner of the specification and write
-build/lib/slices_CORNER.lib (architecture, section 6).
+build/lib/slices_CORNER.lib.
 
     python -m char.characterise [--corner tt ...] [--jobs N]
         [--settings char/cells.toml] [--cell NAME ...] [--netlists build/extracted]

@@ -2,7 +2,7 @@
 count mode (mode pin low) it is a toggle bit on its clock, measured by
 char/toggle.py and char/pulse.py with the other pins held; in shift mode
 (mode pin high) it takes its data pin on the rising shift clock. The mode
-changes by the protocol of architecture, section 1: the shift clock rests
+changes by the protocol: the shift clock rests
 high when the mode pin falls and low when it rises, the mode pin's
 complement moving with it.
 

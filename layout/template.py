@@ -252,8 +252,8 @@ def kit_problems(tpl, kit):
 
     for k, least in REVIEW_SETBACK.items():
         if tpl["setback"][k] < least - EPS:
-            problems.append(f"setback.{k}: {tpl['setback'][k]} um is below the design "
-                            f"review's {least} (finding A4)")
+            problems.append(f"setback.{k}: {tpl['setback'][k]} um is below the least "
+                            f"pin setback {least} um")
 
     core = tpl["core"]
     m1_least = kit.rule("M1.a") + kit.rule("M1.b")

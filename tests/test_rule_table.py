@@ -1,4 +1,4 @@
-"""Tests of the rule table, rules/ (architecture, section 4).
+"""Tests of the rule table, rules/.
 
 Runs `python -m rules.rule_table` as a subprocess against the kit at
 $PDK_ROOT and against planted copies of the kit files in tmp_path, and checks

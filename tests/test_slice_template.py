@@ -97,7 +97,7 @@ def test_setback_below_review(tpl, kit, key):
     def lower(t):
         t["setback"][key] = round(REVIEW_SETBACK[key] - 0.005, 6)
     new = new_problems(tpl, kit, lower)
-    assert any(p.startswith(f"setback.{key}:") and "A4" in p for p in new), new
+    assert any(p.startswith(f"setback.{key}:") and "least pin setback" in p for p in new), new
 
 
 def test_garbled_file(tmp_path):

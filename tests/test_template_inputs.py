@@ -1,15 +1,4 @@
-"""Bad slice templates (issue 'Repairs from the first review', part 4): each is
-refused by the one reader (layout/template.py) with the file and the key
-named, before a generator or the LEF writer draws anything.
-
-Cases: the height off the VDD rail and off the kit's CoreSite (4.00 um, and
-one grid step past 3.78); a [[widen]] row with a misspelt or missing key or a
-site count that does not widen; an unknown key in each other table (issue
-'Repairs from the second review': `active_inset` beside the real
-`activ_inset` was ignored); size.sites as a string, read by the LEF writer;
-a missing and a garbled file. Each variant is the committed template with
-one change, written to tmp_path.
-"""
+"""Bad slice templates, each refused naming the file and the key."""
 
 import re
 from pathlib import Path
@@ -155,7 +144,7 @@ def test_widen_row_keys(tmp_path, kit, row, key):
 
 def test_widen_row_one_site_wider_passes(tmp_path, kit):
     """A row one site past the pitch widens every slice, not only its cell
-    (architecture, section 2: one pitch for the column)."""
+    (one pitch for the column)."""
     row = f'cell = "cnt_tspc"\nsites = {PITCH + 1}\nreason = "wider core"'
     tpl = template.load(with_widen(tmp_path, row), kit)
     width = round((PITCH + 1) * 0.48, 6)
