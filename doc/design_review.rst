@@ -237,8 +237,8 @@ Findings of the design review
        coarsened: the build's CPU went from 81.4 to 36.7 minutes (8 jobs,
        97b7126 and 5729013). The fresh-clone check moved to .ci/clean-tree;
        pytest runs on every core.
-     - CI at ae77efb: make 5.5 minutes (still 0.5 over), make test 1.4
-       (doc/ci-times.md, doc/characterisation.md).
+     - CI at ae77efb and 112f2aa: make 5.5 and 5.3 minutes (still over its
+       5), make test 1.4 and 1.5 (doc/ci-times.md, doc/characterisation.md).
    * - G4
      - A 16-bit chain of cnt_sh reads right only to 2135 MHz at tt (kit
        chain 3018 MHz) because stage 1 sees the state through Q, QN and a

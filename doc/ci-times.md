@@ -1,33 +1,34 @@
 # CI times
 
-The run below is `bash .ci/run` with CI=true and an empty HOME, on a fresh
-clone of main at commit ae77efb beside the shared folder, with no .venv, on
-the 8-core machine of 2026-12-20 while nothing else ran. The sign-off step
-ended SIGNOFF OPEN (12 checks passed; routed, spec and goals open, each
-failing item on a row of signoff/pending), make test ended "468 passed",
-and CI ended "CI PASSED".
+The runs below are `bash .ci/run` with CI=true and an empty HOME, on a fresh
+clone of main beside the shared folder, with no .venv, on the 8-core machine
+of 2026-12-20 while nothing else ran. Both ended "CI PASSED". The sign-off
+step ended SIGNOFF OPEN (12 checks passed; routed, spec and goals open, each
+failing item on a row of signoff/pending), and make test ended "468 passed".
+The commits between the two change only comments, documents, one error
+message and its test.
 
-| CI step | minutes | budget |
-|---|---|---|
-| install (machine tools present; `make setup`: venv and `pip install -e '.[test]'`) | 1.1 | 2 |
-| make (`make -j8 build`: rule table, five slices, LEF, extraction, characterisation at tt and ss, grid check, Verilog, mode-change diagram, datasheet) | 5.5 | 5 |
-| clean tree (.ci/clean-tree: `git status --porcelain` after the build) | 0.0 | |
-| make test (pytest on 8 workers, 468 tests) | 1.4 | 2 |
-| signoff run, whole, with seven faults | 3.2 | 6 |
-| total | 11.2 | 15 (bound 30) |
+| CI step | 112f2aa | ae77efb | budget |
+|---|---|---|---|
+| install (machine tools present; `make setup`: venv and `pip install -e '.[test]'`) | 0.9 | 1.1 | 2 |
+| make (`make -j8 build`: rule table, five slices, LEF, extraction, characterisation at tt and ss, grid check, Verilog, mode-change diagram, datasheet) | 5.3 | 5.5 | 5 |
+| clean tree (.ci/clean-tree: `git status --porcelain` after the build) | 0.0 | 0.0 | |
+| make test (pytest on 8 workers, 468 tests) | 1.5 | 1.4 | 2 |
+| signoff run, whole, with seven faults | 5.1 | 3.2 | 6 |
+| total | 12.8 | 11.2 | 15 (bound 30) |
 
 ## What still breaks a budget
 
-make takes 5.5 of its 5 minutes. The characterisation is bound by CPU: in
-this run its ngspice runs took 29.0 CPU minutes and the grid check 6.0
-(their own printouts), which is about 4.4 minutes on 8 cores once the pool
-is full. Before the pool starts, the rule table, the five generators (cnt_sh
-alone takes about 20 s) and the extractions run with most cores idle, and
-the pool's last bisections leave cores idle at its end. The largest shares
-left are the pulse-width bisections (9.9 CPU minutes) and the setup and hold
-bisections of cnt_sh (6.5). doc/characterisation.md gives the CPU of the
-build before and after this issue's repair (81.4 and 36.7 minutes with 8
-jobs).
+make takes 5.3 to 5.5 of its 5 minutes. The characterisation is bound by
+CPU: in the run at ae77efb its ngspice runs took 29.0 CPU minutes and the
+grid check 6.0 (their own printouts; 28.8 and 7.0 at 112f2aa), which is
+about 4.4 minutes on 8 cores once the pool is full. Before the pool starts,
+the rule table, the five generators (cnt_tspc alone took 15.7 s in a run at
+112f2aa) and the extractions run with most cores idle, and the pool's last
+bisections leave cores idle at its end. The largest shares left are the
+pulse-width bisections (9.9 CPU minutes) and the setup and hold bisections
+of cnt_sh (6.5). doc/characterisation.md gives the CPU of the build before
+and after this issue's repair (81.4 and 36.7 minutes with 8 jobs).
 
 On a machine with 2 cores the make step would take roughly four times as
 long, about 20 minutes, so the whole run would be near 40 minutes, past the
@@ -47,12 +48,13 @@ run 1.4 minutes (12.3 in all, 311 tests).
 - The characterisation keeps one ngspice session a task, reads the lv MOS
   library alone for our netlists, bisects pulse widths over both states at
   once, and steps at most 20 ps (doc/characterisation.md).
-- signoff's spec check went from 26 s to 131 s. The row mode_change_sh4 now
-  runs a 4-bit column on kit drivers with 12 more idle bits as the drivers'
-  load, and with the idle bits' CI at both levels, so 72 runs of a 16-bit
-  column where there were 36 runs of 4 bits.
+- signoff's spec check went from 26 s to 131 s (ae77efb) and 215 s
+  (112f2aa). The row mode_change_sh4 now runs a 4-bit column on kit drivers
+  with 12 more idle bits as the drivers' load, and with the idle bits' CI at
+  both levels, so 72 runs of a 16-bit column where there were 36 runs of 4
+  bits.
 
-| signoff check (this run) | seconds |
+| signoff check (run at ae77efb) | seconds |
 |---|---|
 | spec | 131 |
 | arcs | 77 |
@@ -65,9 +67,11 @@ run 1.4 minutes (12.3 in all, 311 tests).
 | lef, original, lock, goals, routed | 0 each |
 
 The checks run side by side, so the step took 3.2 minutes, less than their
-sum.
+sum. At 112f2aa the same step took 5.1 minutes, with spec at 215 s, arcs
+at 114 s and faults at 88 s. We have not found why the two runs differ by
+that much on an idle machine.
 
-The same run's figures: mode_change_sh4 0 bits in each of its 72 runs,
+The figures of both runs: mode_change_sh4 0 bits in each of its 72 runs,
 hold_cnt_sh and hold_cnt_tspc 0 bits at tt and ss; faults 7 of 7;
 arcs 143 of 143; goals 0 of 1 (cnt_sh.area_um2 52.618, at most 43.55, on
 its pending row).
