@@ -1,6 +1,7 @@
 """What the bit cells' generators share: frame, rule values, rows and gate contacts."""
 
 from .draw import ROUTE_GRID, check_gates, draw_row, place_columns, snap_out
+from .errors import LayoutError
 from .frame import Frame
 
 
@@ -129,9 +130,25 @@ class SplitColumnCore(Core):
     PADS = SPLIT = BRIDGES = LANES = None
 
     def gate_lengths(self):
-        """{column: L um}; the split column's NMOS half as SPLIT + 'n'."""
-        return {item[1] + ("n" if (item[1] == self.SPLIT and row is self.NMOS) else ""): item[4]
-                for row in (self.PMOS, self.NMOS) for item in row if item[0] == "g"}
+        """{column: L um}; the split column's NMOS half as SPLIT + 'n', and
+        so is the NMOS gate of a column whose two gates differ in length."""
+        lengths = {}
+        for row in (self.PMOS, self.NMOS):
+            for item in row:
+                if item[0] != "g":
+                    continue
+                col = item[1]
+                if row is self.NMOS and (col == self.SPLIT or lengths.get(col, item[4]) != item[4]):
+                    col += "n"
+                lengths[col] = item[4]
+        return lengths
+
+    def bridge_y(self, col):
+        """y (um) of the bridge that takes column COL; LayoutError if none."""
+        for net, first, last, y, dx in self.BRIDGES:
+            if self.column_x[first] <= self.column_x[col] <= self.column_x[last]:
+                return y
+        raise LayoutError(f"{self.frame.cell}: column {col} has gates of two lengths and no bridge to join them")
 
     def draw_gate_lines(self):
         """One GatPoly line per column from Gat.c below its lowest channel to
@@ -148,6 +165,9 @@ class SplitColumnCore(Core):
             if col == self.SPLIT:
                 self.draw_split_line(x1, length, pad_half)
                 continue
+            if col + "n" in length:
+                self.draw_stepped_line(col, x1, length, pad_half)
+                continue
             y1 = round(min(c[1] for c in col_channels) - self.gate_extension, 6)
             y2 = round(max(c[3] for c in col_channels) + self.gate_extension, 6)
             x2 = round(x1 + length[col], 6)
@@ -159,6 +179,19 @@ class SplitColumnCore(Core):
                 self.gate_contact(net, on_route_grid(x1 + length[col] / 2 + dx), cy, x1, x2)
             else:
                 self.cv.box("GatPoly", x1, y1, x2, y2)
+
+    def draw_stepped_line(self, col, x1, length, pad_half):
+        """A column whose NMOS and PMOS gates differ in length: each row's
+        piece at its own length, both reaching into the bridge that joins
+        them."""
+        y = self.bridge_y(col)
+        for row, channels, key in ((self.NMOS, self.n_channels, col + "n"), (self.PMOS, self.p_channels, col)):
+            box = next(channels[item[2]] for item in row if item[0] == "g" and item[1] == col)
+            x2 = round(x1 + length[key], 6)
+            if row is self.NMOS:
+                self.cv.box("GatPoly", x1, round(box[1] - self.gate_extension, 6), x2, round(y + pad_half, 6))
+            else:
+                self.cv.box("GatPoly", x1, round(y - pad_half, 6), x2, round(box[3] + self.gate_extension, 6))
 
     def draw_split_line(self, x1, length, pad_half):
         raise NotImplementedError(f"{type(self).__name__} draws its split column")

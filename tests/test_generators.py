@@ -109,18 +109,18 @@ def test_generator_command_refuses_a_device_past_its_band(tmp_path):
 
 @pytest.mark.parametrize("fails", [False, True])
 def test_core_too_wide_stops_after_placement(monkeypatch, fails):
-    """The core ends 0.575 um left of the pitch's right side (9.025 um in the
+    """The core ends 0.445 um left of the pitch's right side (9.155 um in the
     20-site slice it was drawn in, cells/cnt_tspc/README.md), and needs 0.105
     um more (half of Act.b); 0.6 um more before k7 takes it past the pitch."""
     module = cnt_tspc()
     pitch = template.width(template.load(), "cnt_tspc")
     extra_um = 0.6 if fails else 0.0
-    need = round(pitch - 0.575 + 0.105 + extra_um, 6)
+    need = round(pitch - 0.445 + 0.105 + extra_um, 6)
     monkeypatch.setitem(module.EXTRA, "k7", module.EXTRA["k7"] + extra_um)
     cell = module.TspcLayout()
     if not fails:
         cell.place_rows()
-        assert cell.core[1] == pytest.approx(pitch - 0.575)
+        assert cell.core[1] == pytest.approx(pitch - 0.445)
         return
     with pytest.raises(LayoutError) as err:
         cell.place_rows()

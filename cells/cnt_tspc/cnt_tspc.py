@@ -17,12 +17,12 @@ PMOS = [("d", "X", 1), ("g", "k2", "P1", 0.90, 0.13), ("d", "A1", 0),
         ("g", "k9", "PKZ", 0.15, 0.50), ("d", "VDD", 1), ("g", "k10", "P7", 0.30, 0.13),
         ("d", "Q", 1)]
 NMOS = [("d", "B2", 1), ("g", "k1", "NKX", 0.15, 1.00), ("d", "X", 1),
-        ("g", "k2", "N1", 0.50, 0.13), ("d", "VSS", 1), ("g", "k3", "N3", 0.74, 0.13),
-        ("d", "B2", 1), ("g", "k4", "N2", 0.74, 0.13), ("d", "Y", 1),
-        ("g", "k5", "NKY", 0.15, 0.50), ("d", "C3", 1), ("g", "k6", "N4", 0.74, 0.13),
+        ("g", "k2", "N1", 0.50, 0.13), ("d", "VSS", 1), ("g", "k3", "N3", 0.96, 0.13),
+        ("d", "B2", 1), ("g", "k4", "N2", 0.96, 0.13), ("d", "Y", 1),
+        ("g", "k5", "NKY", 0.15, 0.50), ("d", "C3", 1), ("g", "k6", "N4", 0.96, 0.13),
         ("d", "VSS", 1), ("g", "k7", "N6", 0.74, 0.13), ("d", "QN", 1), ("break",),
-        ("d", "C3", 1), ("g", "k8", "N5", 0.74, 0.13), ("d", "Z", 1),
-        ("g", "k9", "NKZ", 0.15, 0.50), ("d", "VSS", 1), ("g", "k10", "N7", 0.30, 0.13),
+        ("d", "Z", 1), ("g", "k8", "N5", 0.96, 0.13), ("d", "C3", 1),
+        ("g", "k9", "NKZ", 0.15, 0.13), ("d", "VSS", 1), ("g", "k10", "N7", 0.30, 0.13),
         ("d", "Q", 1)]
 
 # The one column whose line is cut in two: P3 (CI) above, N2 (X) below. Its
@@ -33,8 +33,8 @@ SPLIT = "k4"
 # one; k3 and the P3 half of k4 share a GatPoly bridge, as do k9 and k10.
 # The offsets keep each Cont's Metal1 M1.b (0.18) from the neighbouring Cont
 # columns and each pad GatPoly Gat.b (0.18) from the next line.
-PADS = {"k1": ("Y", 0.0, 1.50), "k2": ("Z", 0.085, 1.60), "k4n": ("X", -0.115, 1.50),
-        "k5": ("Z", 0.0, 1.60), "k6": ("CI", 0.085, 1.96), "k7": ("Z", -0.145, 1.44),
+PADS = {"k1": ("Y", 0.0, 1.50), "k2": ("Z", 0.085, 1.70), "k4n": ("X", -0.115, 1.68),
+        "k5": ("Z", 0.0, 1.60), "k6": ("CI", 0.085, 1.96), "k7": ("Z", -0.145, 1.70),
         "k8": ("Y", -0.085, 1.96)}
 # GatPoly bridges: net, first line, last line, y um, Cont x offset from the
 # first line's right edge um.
@@ -43,7 +43,7 @@ BRIDGES = [("CI", "k3", "k4", 2.16, 0.19), ("QN", "k9", "k10", 1.70, 0.205)]
 VDD_CONT_FROM, VSS_CONT_TO = 2.60, 1.00
 
 # Extra space before some columns (um): room for the routes between the rows.
-EXTRA = {"k2": 0.30, "k3": 0.20, "k4": 0.25, "k7": 0.20}
+EXTRA = {"k2": 0.30, "k3": 0.20, "k4": 0.25, "k7": 0.20, "k8": 0.10}
 
 # Pins on the template's chain tracks: net -> (track, y1, y2) um.
 PINS = {"CI": ("CI_IN", 0.80, 2.90), "QN": ("CI_OUT", 0.80, 2.90)}
