@@ -39,7 +39,7 @@ KIT_FILES := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_d
                $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
                $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef)
 
-.PHONY: all build views test test-rules check-template test-benches signoff setup clean FORCE
+.PHONY: all build views test test-rules check-template test-benches signoff rate setup clean FORCE
 .DELETE_ON_ERROR:
 
 all: build signoff
@@ -110,6 +110,29 @@ build/doc/datasheet.md: $(LIBS) build/doc/mode_diagram.md char/datasheet.py char
 build/char/grid_check.stamp: $(LIBS) char/grid_check.py char/liberty_read.py | $(SETUP)
 	$(PY) -m char.grid_check --jobs $(CHAR_JOBS) $(CHAR_GRID_ARG)
 	touch $@
+
+# Highest count rate and energy per hit of 16-bit ripple chains of cnt_tspc,
+# cnt_sh and the kit's sg13g2_dfrbp_1 (benches/README.md); about an hour at
+# RATE_JOBS=4. RATE_AS=before or after copies the result into
+# doc/chain_rates.toml as that run. Not part of build, test or signoff.
+RATE_JOBS ?= 4
+RATE_AS ?=
+KIT_CHAIN := sg13g2_dfrbp_1
+KIT_STDCELL := $$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+rate: build/extracted/cnt_tspc.spice build/extracted/cnt_sh.spice build/extracted/$(KIT_CHAIN).spice \
+      build/lef/cnt_tspc.lef build/lef/cnt_sh.lef | $(SETUP)
+	$(PY) benches/chain.py run --jobs $(RATE_JOBS)
+	$(if $(RATE_AS),$(PY) benches/chain.py record $(RATE_AS))
+
+# The kit's flip-flop extracted as our cells are, from the kit's GDS and CDL.
+build/rate/kit_extract.toml: Makefile
+	@mkdir -p $(@D)
+	printf '%s\n' 'kind = "cells"' 'kit = "ihp-sg13g2"' '[library]' 'cells = ["$(KIT_CHAIN)"]' \
+	  'layout = "$(KIT_STDCELL)/gds/sg13g2_stdcell.gds"' \
+	  'schematic = "$(KIT_STDCELL)/cdl/sg13g2_stdcell.cdl"' > $@
+build/extracted/$(KIT_CHAIN).spice: build/rate/kit_extract.toml build/pdk_root.stamp
+	signoff extract build/rate/kit_extract.toml $(KIT_CHAIN)
 
 views: build
 	cp build/tech/sg13g2_lclayout.py tech/sg13g2_lclayout.py
