@@ -101,9 +101,10 @@ build/doc/mode_diagram.md: benches/mode_diagram.py benches/mode_sh4.sp cells/cnt
     char/spice.py char/corners.py signoff/slices.limits.toml | $(SETUP)
 	$(PY) benches/mode_diagram.py $@
 
-# The datasheet's tables, from our Liberty and the kit's.
+# The datasheet's tables, from our Liberty and the kit's, and the chains' rates
+# that `make rate` recorded.
 build/doc/datasheet.md: $(LIBS) build/doc/mode_diagram.md char/datasheet.py char/liberty_read.py \
-    char/grid_check.py | $(SETUP)
+    char/grid_check.py doc/chain_rates.toml signoff/slices.limits.toml | $(SETUP)
 	$(PY) -m char.datasheet $@
 
 # The tables between their grid points, against fresh runs.
@@ -142,7 +143,8 @@ views: build
 	cp $(CELLS:%=build/verilog/%.v) verilog/
 	cp build/doc/datasheet.md doc/datasheet.md
 
-test: build
+# tests/test_chain.py reads the kit flip-flop's netlist too
+test: build build/extracted/sg13g2_dfrbp_1.spice
 	$(PY) -m pytest -n $(TEST_JOBS) tests
 
 # the rule-table test alone (signoff's [[fault]] rule_value_changed runs it)

@@ -1,7 +1,6 @@
 """16-bit ripple chains of one counter cell: highest count rate and energy per hit."""
 
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -48,10 +47,11 @@ RECORD = Path("doc/chain_rates.toml")
 
 @dataclass(frozen=True)
 class RippleChain:
-    """BITS instances of a one-bit counter cell, each clocked by the carry
-    of the bit before. Every port of the cell's .subckt line must have a
-    role here, so that a port added to the cell stops the bench rather than
-    floating."""
+    """Instances of a one-bit counter cell, each clocked by the carry of the
+    bit before. Every port of the cell's .subckt line must have a role here,
+    so that a port added to the cell stops the bench rather than floating.
+    Run needs only name, netlist, has_reset, instances, read_nets and
+    preset_lines, so an array cell can stand in with a class of its own."""
 
     name: str
     netlist: str
@@ -62,9 +62,8 @@ class RippleChain:
     outputs: tuple
     chained: dict = field(default_factory=dict)   # input: port of the bit before (bit 0: low)
     looped: dict = field(default_factory=dict)    # input: own port
-    tied: dict = field(default_factory=dict)      # input: vdd, vss or reset
+    tied: dict = field(default_factory=dict)      # input: vdd, vss or reset (pulsed low for 0x0000)
     state: dict = field(default_factory=dict)     # net: True (holds Q), False (holds !Q), None (traced)
-    reset: bool = False          # the word is cleared by a low pulse on the port tied to reset
     kit: bool = False
     supplies: tuple = ("VDD", "VSS")
 
@@ -93,6 +92,10 @@ class RippleChain:
             return self.net(self.looped[port], bit)
         return f"{port.lower()}_{bit}"
 
+    @property
+    def has_reset(self):
+        return "reset" in self.tied.values()
+
     def instances(self, bits):
         ports = self.ports()
         return [f"xb{bit} {' '.join(self.net(p, bit) for p in ports)} {self.name}" for bit in range(bits)]
@@ -105,12 +108,14 @@ class RippleChain:
         followed back through the cell's static inverters from the read port."""
         polarity = {}
         for net, same in self.state.items():
-            polarity[net] = trace_polarity(self.netlist, self.name, self.read, net) if same is None else same
+            if same is None:
+                same = trace_polarity(self.netlist, self.name, self.read, net, self.supplies)
+            polarity[net] = same
         return polarity
 
     def preset_lines(self, word, bits, vdd):
         """.ic lines (and whether the reset pulse is used) that start the chain at WORD."""
-        if self.reset and word == 0:
+        if self.has_reset and word == 0:
             return [], True
         levels = []
         for net, same in self.state_polarity().items():
@@ -138,7 +143,7 @@ CHAINS = {
     "sg13g2_dfrbp_1": RippleChain(
         name="sg13g2_dfrbp_1", netlist="build/extracted/sg13g2_dfrbp_1.spice", lef=KIT_LEF, kit=True,
         clock="CLK", carry="Q_N", read="Q", outputs=("Q", "Q_N"), looped={"D": "Q_N"},
-        tied={"RESET_B": "reset"}, state={"net5": True, "net2": False}, reset=True),
+        tied={"RESET_B": "reset"}, state={"net5": True, "net2": False}),
 }
 
 
@@ -191,19 +196,18 @@ def spice_number(text):
     return float(m.group(1)) * SCALE.get(m.group(2) or "", 1.0)
 
 
-def trace_polarity(netlist, cell, read, net):
+def trace_polarity(netlist, cell, read, net, supplies=("VDD", "VSS")):
     """Whether NET holds READ's level: the number of static CMOS inverters
     from NET to READ, even or odd. CharError when READ does not lead back
     to NET through inverters alone."""
-    ports = subckt_ports(netlist, cell)
-    vdd, vss = ports[-2], ports[-1]
+    vdd, vss = supplies
     pulls = {}
     for kind, drain, gate, source, *_ in mos_devices(netlist, cell):
         rail = vss if kind == "n" else vdd
         for out, other in ((drain, source), (source, drain)):
             if other == rail and out != rail:
                 pulls.setdefault(out, {}).setdefault(gate, set()).add(kind)
-    # the strongest inverter driving each net: its own gate from both rails
+    # a net's inverter: the one gate that pulls it to both rails
     driver = {}
     for out, gates in pulls.items():
         both = [g for g, kinds in gates.items() if kinds == {"n", "p"}]
@@ -283,7 +287,7 @@ class Run:
                  f"vdd vdd 0 {vdd:g}", self.hit_source(vdd)]
         if pulse:
             lines.append(f"vreset reset_b 0 pwl(0 0 {RESET_END:.6g} 0 {RESET_END + EDGE:.6g} {vdd:g})")
-        elif any(v == "reset" for v in chain.tied.values()):
+        elif chain.has_reset:
             lines.append(f"vreset reset_b 0 {vdd:g}")
         lines += ["", *chain.instances(self.bits), "", *ics, "", OPTIONS,
                   f".tran 1p {read + 10e-12:.6g} 0 {self.tmax:.6g}", ""]
@@ -374,6 +378,7 @@ class Progress:
     def __init__(self, planned, stream=sys.stdout):
         self.planned, self.done, self.stream = planned, 0, stream
         self.lock = threading.Lock()
+        self.stopped = threading.Event()
 
     def step(self, text):
         with self.lock:
@@ -384,6 +389,9 @@ class Progress:
 
 def rate_search(chain, corner, preset, root, pdk_root, progress, low=LOW_MHZ, high=HIGH_MHZ, steps=STEPS):
     def reads_right(rate):
+        # a failed search elsewhere ends this one before its next run
+        if progress.stopped.is_set():
+            raise CharError("stopped after another run failed")
         result = simulate(Run(chain, corner, preset, rate), root, pdk_root)
         verdict = "right" if result.right else "wrong"
         shown = "none" if result.word is None else f"0x{result.word:04x}"
@@ -428,8 +436,13 @@ def measure(cells, corners, jobs, root, pdk_root, low=LOW_MHZ, high=HIGH_MHZ, st
                                 progress, low, high, steps) for s in searches}
         energies = {c: pool.submit(energy, chains[c], all_corners[ENERGY_CORNER], root, pdk_root, progress)
                     for c in cells}
-        rates = {s: f.result() for s, f in rates.items()}
-        energies = {c: f.result() for c, f in energies.items()}
+        try:
+            rates = {s: f.result() for s, f in rates.items()}
+            energies = {c: f.result() for c, f in energies.items()}
+        except Exception:
+            progress.stopped.set()
+            pool.shutdown(cancel_futures=True)
+            raise
     rows = []
     for cell in cells:
         by_corner = {k: {p: rates[(cell, k, p)] for p in PRESETS} for k in corners}
@@ -462,8 +475,8 @@ def toml_run(name, table):
     return lines
 
 
-HEADER = ["# Written by `make rate` (benches/chain.py), and copied in here as one",
-          "# run by `make rate RATE_AS=before` or `make rate RATE_AS=after`."]
+HEADER = ["# Written by `make rate` (benches/chain.py run), each run copied in by "
+          "`make rate RATE_AS=before` or `make rate RATE_AS=after`"]
 
 
 def write_record(path, runs):
@@ -508,9 +521,27 @@ def main(argv=None):
     run.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
     keep = sub.add_parser("record", help=f"copy build/rate/chain.toml into {RECORD}")
     keep.add_argument("name", choices=["before", "after"])
+    one = sub.add_parser("one", help="one run, to look at a point (build/rate/one/)")
+    one.add_argument("cell", choices=list(CHAINS))
+    one.add_argument("corner")
+    one.add_argument("preset", type=lambda text: int(text, 0))
+    one.add_argument("rate_mhz", type=float)
+    one.add_argument("--fine", type=float, default=1.0, help="divide the time step cap by this")
+    one.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
     args = ap.parse_args(argv)
     if args.command == "record":
         record(args.name)
+        return
+    if args.command == "one":
+        corners = read_corners()
+        if args.corner not in corners:
+            raise CharError(f"corner {args.corner} is not in the limits file")
+        run = Run(CHAINS[args.cell], corners[args.corner], args.preset, args.rate_mhz, fine=args.fine)
+        result = simulate(run, OUT / "one", args.pdk_root)
+        shown = "none" if result.word is None else f"0x{result.word:04x}"
+        print(f"{run.folder(OUT / 'one')}: tmax {run.tmax * 1e12:g} ps, read {shown}, "
+              f"{'right' if result.right else 'wrong'}, supply {result.supply_fc:.2f} fC "
+              f"({result.supply_fc * run.corner.vdd / run.hits:.2f} fJ a hit), hit source {result.hit_fc:.3f} fC")
         return
     commit, dirty = git_state()
     rows = measure(args.cells, args.corners, args.jobs, OUT / "runs", args.pdk_root,
@@ -518,7 +549,8 @@ def main(argv=None):
     table = run_table(rows, commit, dirty, date.today().isoformat())
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(HEADER[:1] + [""] + toml_run("run", table)) + "\n")
+    out.write_text("\n".join(["# Written by `make rate` (benches/chain.py run)", ""]
+                              + toml_run("run", table)) + "\n")
     print(f"wrote {out}")
 
 

@@ -5,7 +5,7 @@ import os
 from pathlib import Path
 
 from char.corners import read_corners
-from char.errors import CharError, exit_on_error
+from char.errors import CharError, exit_on_error, read_toml
 from char.grid_check import interpolate, interpolate_1d
 from char.liberty_read import numbers, read
 from char.specify import REF_LOAD, REF_SLEW
@@ -212,7 +212,8 @@ schematic, show both.
 """
 
 
-def datasheet(pdk_root, diagram=Path("build/doc/mode_diagram.md"), lib_dir=Path("build/lib")):
+def datasheet(pdk_root, diagram=Path("build/doc/mode_diagram.md"), lib_dir=Path("build/lib"),
+              rates=Path("doc/chain_rates.toml")):
     diagram_lines = diagram_text(diagram)
     corners = read_corners()
     lines = ["# inrush-nibble datasheet",
@@ -258,6 +259,7 @@ def datasheet(pdk_root, diagram=Path("build/doc/mode_diagram.md"), lib_dir=Path(
         lines.append(f"- {name}: CI to QN rise {rise:.1f} ps, fall {fall:.1f} ps (same point).")
     lines += [""]
     lines += shift_section(corners, pdk_root, lib_dir) + tbuf_section(corners, pdk_root, lib_dir)
+    lines += chain_section(rates)
     lines += PROTOCOL.splitlines() + [""] + diagram_lines + [""]
     return "\n".join(lines)
 
@@ -321,14 +323,107 @@ def tbuf_section(corners, pdk_root, lib_dir):
     return lines + [""]
 
 
+# the chains of benches/chain.py and the array whose count rows they stand for
+CHAIN_ROWS = [("cnt_tspc", "tspc16"), ("cnt_sh", "col16"), ("sg13g2_dfrbp_1", None)]
+CHAIN_RUNS = ("before", "after")
+
+
+def count_targets(limits):
+    """{(array, corner): (row name, MHz)} of the locked count rows (bits read
+    wrong at a rate; the energy rows share their bench)."""
+    targets = {}
+    for row in read_toml(limits, "limits file").get("spec", []):
+        figure = str(row.get("figure", ""))
+        if not (figure.startswith("count.") and figure.endswith("_bit_errors")):
+            continue
+        try:
+            for corner in row["corners"]:
+                if (row["cell"], corner) in targets:
+                    raise CharError(f"{limits}: two count rows of {row['cell']} at {corner}")
+                targets[(row["cell"], corner)] = (row["name"], float(row["at"]["rate_mhz"]))
+        except (KeyError, TypeError, ValueError) as err:
+            raise CharError(f"{limits}: count row {row.get('name', '?')}: bad or missing key {err}") from None
+    return targets
+
+
+def chain_section(record, limits="signoff/slices.limits.toml"):
+    """The chains' rates, energy and area, before and after, beside the count targets."""
+    runs = read_toml(record, "chain rate record (make rate RATE_AS=...)")
+    if not any(name in runs for name in CHAIN_RUNS):
+        raise CharError(f"{record}: neither a before nor an after run")
+    targets = count_targets(limits)
+    rows = {}
+    for name in CHAIN_RUNS:
+        if name not in runs:
+            continue
+        run = runs[name]
+        for key in ("commit", "date", "chain"):
+            if key not in run:
+                raise CharError(f"{record}: run {name} has no {key}")
+        rows[name] = {row.get("cell"): row for row in run["chain"]}
+        for cell, _ in CHAIN_ROWS:
+            if cell not in rows[name]:
+                raise CharError(f"{record}: run {name} has no chain of {cell}")
+
+    def shown(name, cell, key, form):
+        if name not in rows:
+            return "not run yet"
+        value = rows[name][cell].get(key)
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise CharError(f"{record}: run {name}, {cell}: {key} missing or not a number")
+        return format(value, form)
+
+    def run_name(name):
+        if name not in runs:
+            return f"The {name} run has not been made yet."
+        run = runs[name]
+        dirty = " with uncommitted changes" if run.get("dirty") else ""
+        return f"The {name} run was made at {run['commit']}{dirty} on {run['date']}."
+
+    lines = ["## Count rate of 16-bit ripple chains",
+             "",
+             "Each chain has 16 bits of one cell, every bit clocked by the carry of",
+             "the bit before (benches/chain.py, `make rate`). The highest rate is the",
+             "fastest hit clock at which 16 hits counted right from both 0x0000 and",
+             "0x7FFF. Energy a hit is the supply charge of 16 hits at 100 MHz from",
+             "0x0000, times VDD, over 16. Area a bit is the cell's LEF size. The",
+             "targets are those of the count rows of the 16-bit arrays built from",
+             "these cells (tspc16 of cnt_tspc, col16 of cnt_sh).",
+             "",
+             " ".join(run_name(name) for name in CHAIN_RUNS),
+             "",
+             "| counter | corner | target MHz | highest rate before MHz | after MHz "
+             "| energy a hit before fJ (tt) | after fJ | area a bit before um^2 | after um^2 |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    misses = []
+    for cell, array in CHAIN_ROWS:
+        for corner in ("tt", "ss"):
+            row_name, target = targets.get((array, corner), (None, None))
+            if array and target is None:
+                raise CharError(f"{limits}: no count row of {array} at {corner}")
+            line = [cell, corner, f"{target:g}" if target else "none"]
+            line += [shown(name, cell, f"{corner}_mhz", "g") for name in CHAIN_RUNS]
+            line += [shown(name, cell, "fj_per_hit", ".1f") for name in CHAIN_RUNS]
+            line += [shown(name, cell, "area_um2", ".2f") for name in CHAIN_RUNS]
+            lines.append("| " + " | ".join(line) + " |")
+            for name in CHAIN_RUNS:
+                if target and name in rows and rows[name][cell][f"{corner}_mhz"] < target:
+                    rate = rows[name][cell][f"{corner}_mhz"]
+                    misses.append(f"In the {name} run, {cell} counts up to {rate:g} MHz at {corner}, "
+                                  f"short of the {target:g} MHz of {row_name}.")
+    lines += ["", *(misses or ["Every chain meets its target in every run made."]), ""]
+    return lines
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("out")
     ap.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
     ap.add_argument("--diagram", default="build/doc/mode_diagram.md")
     ap.add_argument("--lib", default="build/lib")
+    ap.add_argument("--rates", default="doc/chain_rates.toml")
     args = ap.parse_args(argv)
-    text = datasheet(args.pdk_root, Path(args.diagram), Path(args.lib))
+    text = datasheet(args.pdk_root, Path(args.diagram), Path(args.lib), Path(args.rates))
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
