@@ -140,4 +140,49 @@ Vstepsr vstepsr 0 pwl(0 0 20p 0 60p 0 120p 0 200p 0 300p 0 400p 0 500p 0 600p 0 
 .meas tran ok2 param='e2*(qb2 > 0.8*vdd)*(qa2 > 0.8*vdd) + (1-e2)*(qb2 < 0.2*vdd)*(qa2 < 0.2*vdd)'
 .meas tran ok3 param='e3*(qb3 > 0.8*vdd)*(qa3 > 0.8*vdd) + (1-e3)*(qb3 < 0.2*vdd)*(qa3 < 0.2*vdd)'
 .meas tran sh4_bit_errors param='4 - ok0 - ok1 - ok2 - ok3'
+* State node Z of each bit around the LOAD edges, in % of vdd: its largest
+* move toward the other level, and away from its own level. The second is
+* the kick through P4 and N5 as Y precharges on a falling K.
+.meas tran z0flev find v(x0.z) at={tlf-0.2n}
+.meas tran z0fhi max v(x0.z) from={tlf-0.2n} to={tlf+0.9n}
+.meas tran z0flo min v(x0.z) from={tlf-0.2n} to={tlf+0.9n}
+.meas tran z1flev find v(x1.z) at={tlf-0.2n}
+.meas tran z1fhi max v(x1.z) from={tlf-0.2n} to={tlf+0.9n}
+.meas tran z1flo min v(x1.z) from={tlf-0.2n} to={tlf+0.9n}
+.meas tran z2flev find v(x2.z) at={tlf-0.2n}
+.meas tran z2fhi max v(x2.z) from={tlf-0.2n} to={tlf+0.9n}
+.meas tran z2flo min v(x2.z) from={tlf-0.2n} to={tlf+0.9n}
+.meas tran z3flev find v(x3.z) at={tlf-0.2n}
+.meas tran z3fhi max v(x3.z) from={tlf-0.2n} to={tlf+0.9n}
+.meas tran z3flo min v(x3.z) from={tlf-0.2n} to={tlf+0.9n}
+.meas tran z0rlev find v(x0.z) at={tlr-0.2n}
+.meas tran z0rhi max v(x0.z) from={tlr-0.2n} to={tlr+0.9n}
+.meas tran z0rlo min v(x0.z) from={tlr-0.2n} to={tlr+0.9n}
+.meas tran z1rlev find v(x1.z) at={tlr-0.2n}
+.meas tran z1rhi max v(x1.z) from={tlr-0.2n} to={tlr+0.9n}
+.meas tran z1rlo min v(x1.z) from={tlr-0.2n} to={tlr+0.9n}
+.meas tran z2rlev find v(x2.z) at={tlr-0.2n}
+.meas tran z2rhi max v(x2.z) from={tlr-0.2n} to={tlr+0.9n}
+.meas tran z2rlo min v(x2.z) from={tlr-0.2n} to={tlr+0.9n}
+.meas tran z3rlev find v(x3.z) at={tlr-0.2n}
+.meas tran z3rhi max v(x3.z) from={tlr-0.2n} to={tlr+0.9n}
+.meas tran z3rlo min v(x3.z) from={tlr-0.2n} to={tlr+0.9n}
+.meas tran z_toward0 param='(z0flev > vdd/2)*(z0flev-z0flo) + (z0flev < vdd/2)*(z0fhi-z0flev)'
+.meas tran z_toward1 param='(z1flev > vdd/2)*(z1flev-z1flo) + (z1flev < vdd/2)*(z1fhi-z1flev)'
+.meas tran z_toward2 param='(z2flev > vdd/2)*(z2flev-z2flo) + (z2flev < vdd/2)*(z2fhi-z2flev)'
+.meas tran z_toward3 param='(z3flev > vdd/2)*(z3flev-z3flo) + (z3flev < vdd/2)*(z3fhi-z3flev)'
+.meas tran z_toward4 param='(z0rlev > vdd/2)*(z0rlev-z0rlo) + (z0rlev < vdd/2)*(z0rhi-z0rlev)'
+.meas tran z_toward5 param='(z1rlev > vdd/2)*(z1rlev-z1rlo) + (z1rlev < vdd/2)*(z1rhi-z1rlev)'
+.meas tran z_toward6 param='(z2rlev > vdd/2)*(z2rlev-z2rlo) + (z2rlev < vdd/2)*(z2rhi-z2rlev)'
+.meas tran z_toward7 param='(z3rlev > vdd/2)*(z3rlev-z3rlo) + (z3rlev < vdd/2)*(z3rhi-z3rlev)'
+.meas tran z_toward_pct param='100*max(max(max(max(max(max(max(z_toward0,z_toward1),z_toward2),z_toward3),z_toward4),z_toward5),z_toward6),z_toward7)/vdd'
+.meas tran z_away0 param='(z0flev > vdd/2)*(z0fhi-z0flev) + (z0flev < vdd/2)*(z0flev-z0flo)'
+.meas tran z_away1 param='(z1flev > vdd/2)*(z1fhi-z1flev) + (z1flev < vdd/2)*(z1flev-z1flo)'
+.meas tran z_away2 param='(z2flev > vdd/2)*(z2fhi-z2flev) + (z2flev < vdd/2)*(z2flev-z2flo)'
+.meas tran z_away3 param='(z3flev > vdd/2)*(z3fhi-z3flev) + (z3flev < vdd/2)*(z3flev-z3flo)'
+.meas tran z_away4 param='(z0rlev > vdd/2)*(z0rhi-z0rlev) + (z0rlev < vdd/2)*(z0rlev-z0rlo)'
+.meas tran z_away5 param='(z1rlev > vdd/2)*(z1rhi-z1rlev) + (z1rlev < vdd/2)*(z1rlev-z1rlo)'
+.meas tran z_away6 param='(z2rlev > vdd/2)*(z2rhi-z2rlev) + (z2rlev < vdd/2)*(z2rlev-z2rlo)'
+.meas tran z_away7 param='(z3rlev > vdd/2)*(z3rhi-z3rlev) + (z3rlev < vdd/2)*(z3rlev-z3rlo)'
+.meas tran z_away_pct param='100*max(max(max(max(max(max(max(z_away0,z_away1),z_away2),z_away3),z_away4),z_away5),z_away6),z_away7)/vdd'
 .end
