@@ -39,7 +39,7 @@ KIT_FILES := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_d
                $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
                $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef)
 
-.PHONY: all build views test test-rules check-template test-benches signoff rate setup clean FORCE
+.PHONY: all build views test test-rules check-template test-benches signoff rate mode-state setup clean FORCE
 .DELETE_ON_ERROR:
 
 all: build signoff
@@ -104,7 +104,7 @@ build/doc/mode_diagram.md: benches/mode_diagram.py benches/mode_sh4.sp cells/cnt
 # The datasheet's tables, from our Liberty and the kit's, and the chains' rates
 # that `make rate` recorded.
 build/doc/datasheet.md: $(LIBS) build/doc/mode_diagram.md char/datasheet.py char/liberty_read.py \
-    char/grid_check.py doc/chain_rates.toml signoff/slices.limits.toml | $(SETUP)
+    char/grid_check.py doc/chain_rates.toml doc/mode_state.toml signoff/slices.limits.toml | $(SETUP)
 	$(PY) -m char.datasheet $@
 
 # The tables between their grid points, against fresh runs.
@@ -125,6 +125,11 @@ rate: build/extracted/cnt_tspc.spice build/extracted/cnt_sh.spice build/extracte
       build/lef/cnt_tspc.lef build/lef/cnt_sh.lef | $(SETUP)
 	$(PY) benches/chain.py run --jobs $(RATE_JOBS)
 	$(if $(RATE_AS),$(PY) benches/chain.py record $(RATE_AS))
+
+# cnt_sh's state node at LOAD's edges at ss (signoff's mode4 runs), recorded in
+# doc/mode_state.toml for the datasheet. Not part of build, test or signoff.
+mode-state: $(CELLS:%=build/extracted/%.spice) | $(SETUP)
+	$(PY) benches/mode_state.py --corner ss
 
 # The kit's flip-flop extracted as our cells are, from the kit's GDS and CDL.
 build/rate/kit_extract.toml: Makefile

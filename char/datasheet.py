@@ -213,7 +213,7 @@ schematic, show both.
 
 
 def datasheet(pdk_root, diagram=Path("build/doc/mode_diagram.md"), lib_dir=Path("build/lib"),
-              rates=Path("doc/chain_rates.toml")):
+              rates=Path("doc/chain_rates.toml"), state=Path("doc/mode_state.toml")):
     diagram_lines = diagram_text(diagram)
     corners = read_corners()
     lines = ["# inrush-nibble datasheet",
@@ -259,7 +259,7 @@ def datasheet(pdk_root, diagram=Path("build/doc/mode_diagram.md"), lib_dir=Path(
         lines.append(f"- {name}: CI to QN rise {rise:.1f} ps, fall {fall:.1f} ps (same point).")
     lines += [""]
     lines += shift_section(corners, pdk_root, lib_dir) + tbuf_section(corners, pdk_root, lib_dir)
-    lines += chain_section(rates)
+    lines += chain_section(rates) + state_section(state)
     lines += PROTOCOL.splitlines() + [""] + diagram_lines + [""]
     return "\n".join(lines)
 
@@ -415,6 +415,38 @@ def chain_section(record, limits="signoff/slices.limits.toml"):
     return lines
 
 
+def state_section(path, limit=10.0):
+    """cnt_sh's state node at LOAD's edges, from the record of `make mode-state`."""
+    record = read_toml(path, "mode-state record")
+    try:
+        run = f"{record['commit']}{' with uncommitted changes' if record['dirty'] else ''} on {record['date']}"
+        corner = record["corner"]
+        toward = (float(record["toward"]["pct"]), record["toward"]["where"])
+        away = (float(record["away"]["pct"]), record["away"]["where"])
+    except (KeyError, TypeError, ValueError) as err:
+        raise CharError(f"{path}: bad or missing key {err}") from None
+    lines = ["## cnt_sh's state node at LOAD's edges",
+             "",
+             "The state node Z drives gates only, so a mode change cannot share charge",
+             "with it. The rows mode_state_sh4 and mode_kick_sh4 of signoff/slices.toml",
+             "take the largest move of any bit's Z in the 4-bit column of mode_change_sh4,",
+             "from 0.2 ns before each LOAD edge to 0.9 ns after, over all 36 runs of",
+             f"a corner. The figures below are from `make mode-state` at {run}, at {corner}",
+             "on the extracted netlist.",
+             "",
+             "| move of Z | largest, % of VDD | limit | run |",
+             "|---|---|---|---|",
+             f"| toward its other level | {toward[0]:.1f} | {limit:g} | {toward[1]} |",
+             f"| away from its level | {away[0]:.1f} | {limit:g} (stretch) | {away[1]} |",
+             ""]
+    if away[0] > limit:
+        lines += [f"The move away from its level misses {limit:g} %. It is the kick of Y's precharge",
+                  "through the overlap of P4 and N5 on a falling K, which every falling clock in",
+                  "count mode gives too, and it drives Z past its rail, away from the threshold.",
+                  ""]
+    return lines
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("out")
@@ -422,8 +454,9 @@ def main(argv=None):
     ap.add_argument("--diagram", default="build/doc/mode_diagram.md")
     ap.add_argument("--lib", default="build/lib")
     ap.add_argument("--rates", default="doc/chain_rates.toml")
+    ap.add_argument("--state", default="doc/mode_state.toml")
     args = ap.parse_args(argv)
-    text = datasheet(args.pdk_root, Path(args.diagram), Path(args.lib), Path(args.rates))
+    text = datasheet(args.pdk_root, Path(args.diagram), Path(args.lib), Path(args.rates), Path(args.state))
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
