@@ -39,7 +39,7 @@ KIT_FILES := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_d
                $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
                $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef)
 
-.PHONY: all build views test test-rules check-template test-benches signoff rate mode-state setup clean FORCE
+.PHONY: all build views test test-rules check-template test-benches signoff rate mode-state pictures setup clean FORCE
 .DELETE_ON_ERROR:
 
 all: build signoff
@@ -140,13 +140,20 @@ build/rate/kit_extract.toml: Makefile
 build/extracted/$(KIT_CHAIN).spice: build/rate/kit_extract.toml build/pdk_root.stamp
 	signoff extract build/rate/kit_extract.toml $(KIT_CHAIN)
 
-views: build
+# cnt_sh's layout as its README shows it
+build/doc/cnt_sh.png: build/gds/cnt_sh.gds layout/picture.py | $(SETUP)
+	$(PY) -m layout.picture $< $@
+
+pictures: build/doc/cnt_sh.png
+
+views: build build/doc/cnt_sh.png
 	cp build/tech/sg13g2_lclayout.py tech/sg13g2_lclayout.py
 	mkdir -p lef lib verilog
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	cp $(LIBS) lib/
 	cp $(CELLS:%=build/verilog/%.v) verilog/
 	cp build/doc/datasheet.md doc/datasheet.md
+	cp build/doc/cnt_sh.png cells/cnt_sh/cnt_sh.png
 
 # tests/test_chain.py reads the kit flip-flop's netlist too
 test: build build/extracted/sg13g2_dfrbp_1.spice
