@@ -49,11 +49,21 @@ work tree as committed (.ci/clean-tree), then runs `make test` and
 
 Other targets are `make build` (views only), `make signoff` (sign-off only),
 `make setup` (the venv only), `make clean` and `make views`. `make views`
-copies the built technology file, LEF, Liberty, Verilog and datasheet to
-tech/, lef/, lib/, verilog/ and doc/datasheet.md for a commit. Generators
+copies the built technology file, LEF, Liberty, Verilog, datasheet and
+cnt_sh's picture to tech/, lef/, lib/, verilog/, doc/datasheet.md and
+cells/cnt_sh/ for a commit. Generators
 write only under build/, so the committed views change only through
 `make views`, and the sign-off's rebuilt check compares them with their
 copies in build/.
+
+Three targets stay out of build, test and sign-off because they take long
+or record a run for the datasheet. `make rate` searches the highest count
+rate of 16-bit chains of cnt_tspc, cnt_sh and the kit's sg13g2_dfrbp_1
+(benches/README.md, about half an hour at RATE_JOBS=8), and with
+RATE_AS=before or after records it in doc/chain_rates.toml. `make
+mode-state` records cnt_sh's state node at LOAD's edges at ss in
+doc/mode_state.toml. `make pictures` draws cnt_sh's layout as a PNG, which
+`make views` copies to cells/cnt_sh/cnt_sh.png.
 
 ## Requirements
 
