@@ -23,7 +23,8 @@ RECORD = Path("doc/mode_state.toml")
 
 def worst(text, where="values.csv"):
     """{direction: (largest % of VDD, the run's parameters)} from signoff's
-    values.csv; every row of ROWS must be there, from the extracted netlist."""
+    values.csv; every row of ROWS must be there, from the extracted netlist
+    (signoff names it "layout")."""
     found = {}
     reader = csv.DictReader(io.StringIO(text))
     if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
@@ -31,7 +32,7 @@ def worst(text, where="values.csv"):
     for line in reader:
         if line["row"] not in ROWS:
             continue
-        if line["netlist"] != "extracted":
+        if line["netlist"] != "layout":
             raise CharError(f"{where}: {line['row']} at {line['where']} is from the {line['netlist']} netlist")
         try:
             value = float(line["value"])

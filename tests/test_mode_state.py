@@ -20,7 +20,7 @@ def mode_state():
 
 
 def rows(*lines):
-    return HEAD + "".join(f"{row},{where},{value},%,extracted\n" for row, where, value in lines)
+    return HEAD + "".join(f"{row},{where},{value},%,layout\n" for row, where, value in lines)
 
 
 BOTH = [("mode_state_sh4", "ss word=0", "3.5"), ("mode_kick_sh4", "ss word=0", "12.0"),
@@ -37,7 +37,7 @@ def test_the_greatest_of_each_row_in_either_order(order):
 @pytest.mark.parametrize("text, words", [
     (rows(("mode_state_sh4", "ss", "3.5")), "no value of mode_kick_sh4"),
     (rows(*BOTH).replace("12.0", "nan%"), "'nan%' is no number"),
-    (rows(*BOTH).replace("3.5,%,extracted", "3.5,%,schematic"), "from the schematic netlist"),
+    (rows(*BOTH).replace("3.5,%,layout", "3.5,%,schematic"), "from the schematic netlist"),
     ("", "no row, where, value and netlist columns"),
     ("garbled\n1,2\n", "no row, where, value and netlist columns"),
 ])
