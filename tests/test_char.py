@@ -512,10 +512,10 @@ def test_ci_capacitance_against_gate_area():
     """Charge over swing lies between the wiring plus half the gate-area
     capacitance (the gate is in depletion below its threshold, about a third
     of the swing) and the wiring plus the full gate area and overlaps:
-    6.6 to 13.1 fF, so a factor of 2 either way falls out."""
+    7.3 to 14.8 fF, so a factor of 2 either way falls out."""
     area, overlap = gate_cap_on(REPO / "cells/cnt_tspc/cnt_tspc.spice", "CI")
     wire = wire_cap_on(NETLIST, "CI")
-    assert 6.5 < area < 7.5 and 2.0 < wire < 4.5        # the hand figures: 7.06 and 3.12 fF
+    assert 7.4 < area < 8.5 and 2.0 < wire < 4.5        # the hand figures: 7.95 and 3.34 fF
     pin = liberty_read.read(TT_LIB).one("cell", "cnt_tspc").one("pin", "CI")
     cap_ff = float(pin.attrs["capacitance"]) * 1e3
     assert wire + 0.5 * area <= cap_ff <= wire + area + overlap, (cap_ff, wire, area, overlap)
