@@ -115,16 +115,19 @@ build/char/grid_check.stamp: $(LIBS) char/grid_check.py char/liberty_read.py | $
 # Highest count rate and energy per hit of 16-bit ripple chains of cnt_tspc,
 # cnt_sh and the kit's sg13g2_dfrbp_1 (benches/README.md); about an hour at
 # RATE_JOBS=4. RATE_AS=before or after copies the result into
-# doc/chain_rates.toml as that run. Not part of build, test or signoff.
+# doc/chain_rates.toml as that run; RATE_CELLS runs only those chains and
+# puts them into the recorded run as it stands. Not part of build, test or
+# signoff.
 RATE_JOBS ?= 4
 RATE_AS ?=
+RATE_CELLS ?=
 KIT_CHAIN := sg13g2_dfrbp_1
 KIT_STDCELL := $$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 rate: build/extracted/cnt_tspc.spice build/extracted/cnt_sh.spice build/extracted/$(KIT_CHAIN).spice \
       build/lef/cnt_tspc.lef build/lef/cnt_sh.lef | $(SETUP)
-	$(PY) benches/chain.py run --jobs $(RATE_JOBS)
-	$(if $(RATE_AS),$(PY) benches/chain.py record $(RATE_AS))
+	$(PY) benches/chain.py run --jobs $(RATE_JOBS) $(if $(RATE_CELLS),--cells $(RATE_CELLS))
+	$(if $(RATE_AS),$(PY) benches/chain.py record $(RATE_AS) $(if $(RATE_CELLS),--cells $(RATE_CELLS)))
 
 # cnt_sh's state node at LOAD's edges at ss (signoff's mode4 runs), recorded in
 # doc/mode_state.toml for the datasheet. Not part of build, test or signoff.

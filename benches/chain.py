@@ -476,7 +476,7 @@ def toml_run(name, table):
 
 
 HEADER = ["# Written by `make rate` (benches/chain.py run), each run copied in by "
-          "`make rate RATE_AS=before` or `make rate RATE_AS=after`"]
+          "`make rate RATE_AS=before` or `make rate RATE_AS=after` (RATE_CELLS=... for some chains)"]
 
 
 def write_record(path, runs):
@@ -496,15 +496,29 @@ def read_record(path):
         raise CharError(f"{path}: garbled TOML: {err}") from None
 
 
-def record(name, built=OUT / "chain.toml", path=RECORD):
-    """Copy the run in BUILT into the record at PATH as NAME."""
+def record(name, built=OUT / "chain.toml", path=RECORD, cells=None):
+    """Copy the run in BUILT into the record at PATH as NAME; with CELLS, only
+    those chains, into NAME's run as it stands, each chain keeping the commit
+    and date of the run that made it."""
     run = read_record(built)
     if "run" not in run:
         raise CharError(f"{built}: no [run] (`make rate` writes it)")
+    new = run["run"]
+    stamp = {key: new[key] for key in ("commit", "dirty", "date")}
+    rows = [dict(row, **stamp) for row in new["chain"]]
     runs = read_record(path)
-    runs[name] = run["run"]
+    if cells:
+        found = {row["cell"] for row in rows}
+        missing = [cell for cell in cells if cell not in found]
+        if missing:
+            raise CharError(f"{built}: no chain of {', '.join(missing)}")
+        if name not in runs:
+            raise CharError(f"{path}: no {name} run to add {', '.join(cells)} to")
+        kept = [row for row in runs[name]["chain"] if row["cell"] not in cells]
+        rows = kept + [row for row in rows if row["cell"] in cells]
+    runs[name] = dict(stamp, chain=sorted(rows, key=lambda row: list(CHAINS).index(row["cell"])))
     write_record(path, runs)
-    print(f"{built} recorded as {name} in {path}")
+    print(f"{built} recorded as {name} in {path}" + (f" ({', '.join(cells)})" if cells else ""))
 
 
 def main(argv=None):
@@ -521,6 +535,7 @@ def main(argv=None):
     run.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
     keep = sub.add_parser("record", help=f"copy build/rate/chain.toml into {RECORD}")
     keep.add_argument("name", choices=["before", "after"])
+    keep.add_argument("--cells", nargs="+", choices=list(CHAINS), help="only these chains, into the run as it stands")
     one = sub.add_parser("one", help="one run, to look at a point (build/rate/one/)")
     one.add_argument("cell", choices=list(CHAINS))
     one.add_argument("corner")
@@ -530,7 +545,7 @@ def main(argv=None):
     one.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
     args = ap.parse_args(argv)
     if args.command == "record":
-        record(args.name)
+        record(args.name, cells=args.cells)
         return
     if args.command == "one":
         corners = read_corners()

@@ -376,9 +376,14 @@ def chain_section(record, limits="signoff/slices.limits.toml"):
     def run_name(name):
         if name not in runs:
             return f"The {name} run has not been made yet."
-        run = runs[name]
-        dirty = " with uncommitted changes" if run.get("dirty") else ""
-        return f"The {name} run was made at {run['commit']}{dirty} on {run['date']}."
+        made = {}
+        for row in runs[name]["chain"]:
+            stamp = tuple(row.get(key, runs[name].get(key)) for key in ("commit", "dirty", "date"))
+            made.setdefault(stamp, []).append(row["cell"])
+        parts = [f"{' and '.join(cells) + ' ' if len(made) > 1 else ''}at {commit}"
+                 f"{' with uncommitted changes' if dirty else ''} on {day}"
+                 for (commit, dirty, day), cells in made.items()]
+        return f"The {name} run was made {', '.join(parts)}."
 
     lines = ["## Count rate of 16-bit ripple chains",
              "",

@@ -328,3 +328,35 @@ def test_a_failed_run_stops_make_rate(tmp_path, monkeypatch):
     monkeypatch.setattr(chain, "simulate", broken)
     with pytest.raises(CharError, match="deck.sp: measurement last3"):
         chain.measure(["cnt_tspc"], ["tt"], 2, tmp_path, PDK_ROOT)
+
+
+def built_run(tmp_path, commit, cells, rate):
+    rows = [{"cell": cell, **ROW, "tt_mhz": rate} for cell in cells]
+    path = tmp_path / f"{commit}.toml"
+    path.write_text("\n".join(chain.toml_run("run", chain.run_table(rows, commit, False, "2026-12-21"))) + "\n")
+    return path
+
+
+def test_record_of_some_chains_keeps_the_others_and_names_both_runs(tmp_path):
+    record = tmp_path / "chain_rates.toml"
+    chain.write_record(record, {"before": a_run("abc1234")})
+    chain.record("after", built_run(tmp_path, "def5678", ["cnt_tspc", "sg13g2_dfrbp_1", "cnt_sh"], 4000), record)
+    chain.record("after", built_run(tmp_path, "0a1b2c3", ["cnt_sh"], 4100), record, cells=["cnt_sh"])
+    runs = chain.read_record(record)
+    after = {row["cell"]: row for row in runs["after"]["chain"]}
+    assert after["cnt_sh"]["tt_mhz"] == 4100 and after["cnt_sh"]["commit"] == "0a1b2c3"
+    assert after["cnt_tspc"]["tt_mhz"] == 4000 and after["cnt_tspc"]["commit"] == "def5678"
+    assert [row["cell"] for row in runs["after"]["chain"]] == list(chain.CHAINS)
+    text = "\n".join(datasheet.chain_section(record))
+    assert ("The after run was made cnt_tspc and sg13g2_dfrbp_1 at def5678 on 2026-12-21, "
+            "cnt_sh at 0a1b2c3 on 2026-12-21.") in text
+    assert "The before run was made at abc1234 on 2026-12-20." in text
+
+
+@pytest.mark.parametrize("cells, words", [(["cnt_tspc"], "no chain of cnt_tspc"), (["cnt_sh"], "no after run")])
+def test_record_of_some_chains_refuses_a_missing_chain_or_run(tmp_path, cells, words):
+    record = tmp_path / "chain_rates.toml"
+    chain.write_record(record, {"before": a_run("abc1234")})
+    built = built_run(tmp_path, "0a1b2c3", ["cnt_sh"], 4100)
+    with pytest.raises(CharError, match=words):
+        chain.record("after", built, record, cells=cells)

@@ -99,8 +99,12 @@ has_reset, instances, read_nets and preset_lines.
 (RATE_JOBS) and writes build/rate/chain.toml with the commit, whether the
 tree was dirty, and the date. Each run keeps its deck and log under
 build/rate/runs/. `make rate RATE_AS=before` (or `after`) also copies the
-result into doc/chain_rates.toml, which the datasheet reads. To look at one
-point, run for example
+result into doc/chain_rates.toml, which the datasheet reads. With
+RATE_CELLS (for example `make rate RATE_AS=after RATE_CELLS=cnt_sh`) only
+those chains run, and they replace their own rows in the recorded run. Each
+row then keeps the commit and date of the run that made it, and the
+datasheet names every run in its table. To look at one point, run for
+example
 
     .venv/bin/python benches/chain.py one cnt_tspc tt 0x7fff 3000 --fine 2
 
