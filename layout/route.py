@@ -122,7 +122,11 @@ class Router:
                 x2 = int(np.floor(bb.right * DBU / GRID + 1e-9))
                 y1 = int(np.ceil(bb.bottom * DBU / GRID - 1e-9))
                 y2 = int(np.floor(bb.top * DBU / GRID + 1e-9))
-                m[max(x1, 0):min(x2, self.nx - 1) + 1, max(y1, 0):min(y2, self.ny - 1) + 1] = True
+                x1, x2, y1, y2 = max(x1, 0), min(x2, self.nx - 1), max(y1, 0), min(y2, self.ny - 1)
+                # a trapezoid wholly off the grid marks nothing (a negative
+                # slice end would wrap round and mark whole rows)
+                if x1 <= x2 and y1 <= y2:
+                    m[x1:x2 + 1, y1:y2 + 1] = True
         return m
 
     def _masks(self, net):

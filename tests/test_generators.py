@@ -150,3 +150,18 @@ def test_generator_command_exits_1_with_the_message(tmp_path):
     assert proc.returncode == 1, proc.stderr
     assert proc.stderr.startswith("error: ") and f"{tmp_path / 'rules.json'} is missing" in proc.stderr
     assert "Traceback" not in proc.stderr and not out.exists()
+
+
+@pytest.mark.parametrize("box_nm, marked", [
+    ((-900, 1000, -300, 2000), 0),       # wholly left of the grid
+    ((1000, -900, 2000, -300), 0),       # wholly below it
+    ((-900, 1000, 0, 1040), 3),          # reaching its left edge: 3 points on it
+    ((1000, 1000, 1040, 1040), 9),       # inside: 3 x 3 points on the 20 nm grid
+])
+def test_router_raster_marks_only_points_of_the_shape(box_nm, marked):
+    import klayout.db as db
+    cell = cnt_tspc().TspcLayout()
+    cell.place_rows()
+    cell.start_router()
+    grid = cell.router._raster(db.Region(db.Box(*box_nm)))
+    assert int(grid.sum()) == marked
