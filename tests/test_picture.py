@@ -19,12 +19,16 @@ def png_size(path):
 
 
 def test_png_has_the_cell_aspect(tmp_path):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(GDS))
+    box = layout.top_cell().dbbox()
     out = tmp_path / "cell.png"
     picture.draw(GDS, out, "/opt/pdk", width=600)
     width, height = png_size(out)
-    # the shapes span x -0.24..11.76 and y -0.22..4.17 um (NWell past the
-    # boundary), and 0.2 um around them
-    assert width == 600 and height == round(600 * 4.79 / 12.40)
+    # the shapes (NWell reaches past the boundary) and 0.2 um around them
+    assert width == 600 and height == round(600 * (box.height() + 0.4) / (box.width() + 0.4))
+    assert 2 < width / height < 4
 
 
 @pytest.mark.parametrize("missing", ["gds", "kit"])
