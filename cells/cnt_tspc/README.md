@@ -34,7 +34,8 @@ the keepers.
 | 2 | P3 (CI), N2 (X), N3 (CI) | Y precharged while CI = 0, pulled low on rising CI if X = 1 |
 | 3 | P4 (Y), N5 (Y), N4 (CI) | Z = !Y while CI = 1 |
 | out | P6, N6 (Z); P7, N7 (QN) | QN = !Z, Q = !QN |
-| keepers | PKY, NKY (Z); NKX (Y); PKZ, NKZ (QN) | Y at either level and X low while CI = 1, Z while CI = 0 |
+| keepers | PKY, NKY (Z); NKX (Y) | Y at either level and X low while CI = 1 |
+| Z keepers | PKZ, NKZ (QN) | Z while CI = 0 |
 
 In stage 1 the clocked PMOS is placed on the supply side to keep CI's edge
 from coupling into X.
@@ -44,16 +45,34 @@ active only while CI = 1. On one shared node they would join Y and X through
 two keepers while CI = 0 and draw a standing current. NKX is gated by Y, so
 it turns itself off as Y falls on the evaluating edge.
 
+NKZ holds Z low through N5 (node C3) rather than on Z itself. While CI = 0
+the precharged Y keeps N5 on, so the keeper reaches Z. When stage 3 pulls Z
+up, Y has fallen and N5 is off, so P4 no longer fights NKZ, and NKZ can be
+a short device. The stage 2 and stage 3 pull-downs (N2, N3, N4, N5) fill
+the NMOS band at 0.96 um.
+
+We measured Z's edges on bit 0 of a 3-bit chain at 500 MHz (ngspice, the
+extracted netlists, scratch decks not kept, 2026-12-20). At 37fb192, with
+NKZ on Z and 0.74 um pull-downs, Z rose 126 ps after CI and took 71 ps from
+20 to 80 %, and fell 62 ps after CI in 82 ps. With the present core (its
+extraction in a 24-site slice, the same core and wiring moved) it rises
+107 ps after CI in 51 ps and falls 47 ps after CI in 52 ps (tt). At ss the rise
+went from 199 to 168 ps and its 20-80 % time from 103 to 76 ps.
+
 ## Layout (cnt_tspc.py)
 
 The slice is the column pitch wide, 29 sites (13.92 um), the [[widen]] row
-that cnt_sh set in tech/slice_template.toml. The core was drawn in a 20-site
-slice, where it ended at x = 9.025 um. At the wider pitch it moves right
-with the CI_IN track (by 4.32 um) and keeps the Metal2 keep-outs of the left
-tracks' old places, so it routes as drawn. Its devices now end at
-x = 13.345 um (tests/test_generators.py), and every wire is the 20-site wire
-moved (compared shape by shape while this was changed). layout/README.md
-describes how the core is drawn and routed.
+that cnt_sh sets in tech/slice_template.toml. The core was drawn in a
+20-site slice, where it ends at x = 9.155 um. At the wider pitch it moves
+right with the CI_IN track (by 4.32 um) and keeps the Metal2 keep-outs of
+the left tracks' old places, so it routes as drawn. Its devices end at
+x = 13.475 um (tests/test_generators.py). layout/README.md describes how
+the core is drawn and routed.
+
+Column k9 carries PKZ (L = 0.50 um) over NKZ (L = 0.13 um), so its GatPoly
+is drawn in two pieces of those lengths that meet in the QN bridge. The
+gate pads of k2, k4 and k7 sit at y = 1.68 to 1.70 um, clear of the
+0.96 um NMOS devices by Cnt.e and Gat.d.
 
 ## Views
 
