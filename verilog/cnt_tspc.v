@@ -14,10 +14,10 @@ module cnt_tspc (CI, Q, QN);
     assign QN = ~state;
     // Delays (ns) from the tt Liberty at input slew 0.06 ns and load 0.005 pF (char/specify.py)
     specify
-        (posedge CI => (Q : QN)) = (0.303, 0.222);
-        (posedge CI => (QN : Q)) = (0.172, 0.222);
-        $width (posedge CI, 0.170);
-        $width (negedge CI, 0.151);
+        (posedge CI => (Q : QN)) = (0.271, 0.186);
+        (posedge CI => (QN : Q)) = (0.137, 0.188);
+        $width (posedge CI, 0.141);
+        $width (negedge CI, 0.138);
     endspecify
 endmodule
 `endcelldefine
