@@ -445,9 +445,9 @@ def state_section(path, limit=10.0):
              f"| away from its level | {away[0]:.1f} | {limit:g} (stretch) | {away[1]} |",
              ""]
     if away[0] > limit:
-        lines += [f"The move away from its level misses {limit:g} %. It is the kick of Y's precharge",
-                  "through the overlap of P4 and N5 on a falling K, which every falling clock in",
-                  "count mode gives too, and it drives Z past its rail, away from the threshold.",
+        lines += [f"The move away from its level misses {limit:g} %. A high Z is kicked up as Y",
+                  "precharges on a falling K, on every falling clock in count mode as well, so",
+                  "Z goes past its rail, away from the threshold.",
                   ""]
     return lines
 
