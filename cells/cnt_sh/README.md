@@ -69,6 +69,12 @@ model give X there. doc/datasheet.md shows both cases as timing diagrams.
 
 ## Layout (cnt_sh.py)
 
+![cnt_sh layout, 29 sites](cnt_sh.png)
+
+The picture is drawn by `make pictures` (layout/picture.py, KLayout with the
+kit's layer colours) from build/gds/cnt_sh.gds, and `make views` copies it
+here.
+
 The slice is 29 sites wide (13.92 um, 52.62 um^2, the area of the kit's
 sg13g2_dfrbp_1). This cell sets the column pitch through the [[widen]] row
 of tech/slice_template.toml, with CI_OUT and CI_IN on the last two tracks
