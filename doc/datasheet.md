@@ -87,21 +87,25 @@ fastest hit clock at which 16 hits counted right from both 0x0000 and
 targets are those of the count rows of the 16-bit arrays built from
 these cells (tspc16 of cnt_tspc, col16 of cnt_sh).
 
-The before run was made at c924fca on 2026-12-20. The after run has not been made yet.
+The before run was made at c924fca on 2026-12-20. The after run was made at daa0afb on 2026-12-20.
 
 | counter | corner | target MHz | highest rate before MHz | after MHz | energy a hit before fJ (tt) | after fJ | area a bit before um^2 | after um^2 |
 |---|---|---|---|---|---|---|---|---|
-| cnt_tspc | tt | 5000 | 3551 | not run yet | 70.9 | not run yet | 52.62 | not run yet |
-| cnt_tspc | ss | 3100 | 2242 | not run yet | 70.9 | not run yet | 52.62 | not run yet |
-| cnt_sh | tt | 3950 | 2089 | not run yet | 98.2 | not run yet | 52.62 | not run yet |
-| cnt_sh | ss | 2440 | 1296 | not run yet | 98.2 | not run yet | 52.62 | not run yet |
-| sg13g2_dfrbp_1 | tt | none | 3034 | not run yet | 114.5 | not run yet | 52.62 | not run yet |
-| sg13g2_dfrbp_1 | ss | none | 1814 | not run yet | 114.5 | not run yet | 52.62 | not run yet |
+| cnt_tspc | tt | 5000 | 3551 | 4374 | 70.9 | 68.2 | 52.62 | 52.62 |
+| cnt_tspc | ss | 3100 | 2242 | 2760 | 70.9 | 68.2 | 52.62 | 52.62 |
+| cnt_sh | tt | 3950 | 2089 | 2089 | 98.2 | 98.2 | 52.62 | 52.62 |
+| cnt_sh | ss | 2440 | 1296 | 1296 | 98.2 | 98.2 | 52.62 | 52.62 |
+| sg13g2_dfrbp_1 | tt | none | 3034 | 3034 | 114.5 | 114.5 | 52.62 | 52.62 |
+| sg13g2_dfrbp_1 | ss | none | 1814 | 1814 | 114.5 | 114.5 | 52.62 | 52.62 |
 
 In the before run, cnt_tspc counts up to 3551 MHz at tt, short of the 5000 MHz of count_tspc16_tt.
+In the after run, cnt_tspc counts up to 4374 MHz at tt, short of the 5000 MHz of count_tspc16_tt.
 In the before run, cnt_tspc counts up to 2242 MHz at ss, short of the 3100 MHz of count_tspc16_ss.
+In the after run, cnt_tspc counts up to 2760 MHz at ss, short of the 3100 MHz of count_tspc16_ss.
 In the before run, cnt_sh counts up to 2089 MHz at tt, short of the 3950 MHz of count_col16_tt.
+In the after run, cnt_sh counts up to 2089 MHz at tt, short of the 3950 MHz of count_col16_tt.
 In the before run, cnt_sh counts up to 1296 MHz at ss, short of the 2440 MHz of count_col16_ss.
+In the after run, cnt_sh counts up to 1296 MHz at ss, short of the 2440 MHz of count_col16_ss.
 
 ## cnt_sh's state node at LOAD's edges
 
@@ -117,9 +121,9 @@ on the extracted netlist.
 | toward its other level | 0.7 | 10 | ss ci0=1 ci_idle=1 load_skew_ps=-100 word=7 |
 | away from its level | 16.9 | 10 (stretch) | ss ci0=1 ci_idle=0 load_skew_ps=100 word=10 |
 
-The move away from its level misses 10 %. It is the kick of Y's precharge
-through the overlap of P4 and N5 on a falling K, which every falling clock in
-count mode gives too, and it drives Z past its rail, away from the threshold.
+The move away from its level misses 10 %. A high Z is kicked up as Y
+precharges on a falling K, on every falling clock in count mode as well, so
+Z goes past its rail, away from the threshold.
 
 ## cnt_sh's mode change
 
