@@ -184,6 +184,9 @@ class SplitColumnCore(Core):
         """A column whose NMOS and PMOS gates differ in length: each row's
         piece at its own length, both reaching into the bridge that joins
         them."""
+        if col in self.PADS:
+            raise LayoutError(f"{self.frame.cell}: column {col} has gates of two lengths and a gate pad; "
+                              "its pieces meet in a bridge only")
         y = self.bridge_y(col)
         for row, channels, key in ((self.NMOS, self.n_channels, col + "n"), (self.PMOS, self.p_channels, col)):
             box = next(channels[item[2]] for item in row if item[0] == "g" and item[1] == col)

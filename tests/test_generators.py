@@ -165,3 +165,20 @@ def test_router_raster_marks_only_points_of_the_shape(box_nm, marked):
     cell.start_router()
     grid = cell.router._raster(db.Region(db.Box(*box_nm)))
     assert int(grid.sum()) == marked
+
+
+@pytest.mark.parametrize("change, words", [
+    ("bridges", "column k9 has gates of two lengths and no bridge to join them"),
+    ("pad", "column k9 has gates of two lengths and a gate pad"),
+])
+def test_column_of_two_lengths_needs_its_bridge(monkeypatch, change, words):
+    """k9 carries PKZ (0.50 um) over NKZ (0.13 um), joined in the QN bridge."""
+    module = cnt_tspc()
+    if change == "bridges":
+        monkeypatch.setattr(module.TspcLayout, "BRIDGES", [b for b in module.BRIDGES if b[0] != "QN"])
+    else:
+        monkeypatch.setattr(module.TspcLayout, "PADS", dict(module.PADS, k9=("QN", 0.0, 1.70)))
+    cell = module.TspcLayout()
+    with pytest.raises(LayoutError) as err:
+        cell.draw_unrouted()
+    assert words in str(err.value), str(err.value)
