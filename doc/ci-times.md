@@ -2,27 +2,34 @@
 
 The runs below are `bash .ci/run` with CI=true and an empty HOME, on a fresh
 clone of main beside the shared folder, with no .venv, on the 8-core machine
-of 2026-12-20 while nothing else ran. Both ended "CI PASSED". The sign-off
+of 2026-12-20 while nothing else ran. Each ended "CI PASSED". The sign-off
 step ended SIGNOFF OPEN (12 checks passed; routed, spec and goals open, each
-failing item on a row of signoff/pending), and make test ended "468 passed".
-The commits between the two change only comments, documents, one error
-message and its test.
+failing item on a row of signoff/pending). make test ended "468 passed" at
+112f2aa and ae77efb and "526 passed" at ec25b82.
 
-| CI step | 112f2aa | ae77efb | budget |
-|---|---|---|---|
-| install (machine tools present; `make setup`: venv and `pip install -e '.[test]'`) | 0.9 | 1.1 | 2 |
-| make (`make -j8 build`: rule table, five slices, LEF, extraction, characterisation at tt and ss, grid check, Verilog, mode-change diagram, datasheet) | 5.3 | 5.5 | 5 |
-| clean tree (.ci/clean-tree: `git status --porcelain` after the build) | 0.0 | 0.0 | |
-| make test (pytest on 8 workers, 468 tests) | 1.5 | 1.4 | 2 |
-| signoff run, whole, with seven faults | 5.1 | 3.2 | 6 |
-| total | 12.8 | 11.2 | 15 (bound 30) |
+| CI step | 112f2aa | ae77efb | ec25b82 | budget |
+|---|---|---|---|---|
+| install (machine tools present; `make setup`: venv and `pip install -e '.[test]'`) | 0.9 | 1.1 | 0.9 | 2 |
+| make (`make -j8 build`: rule table, five slices, LEF, extraction, characterisation at tt and ss, grid check, Verilog, mode-change diagram, datasheet) | 5.3 | 5.5 | 4.5 | 5 |
+| clean tree (.ci/clean-tree: `git status --porcelain` after the build) | 0.0 | 0.0 | 0.0 | |
+| make test (pytest on 8 workers; at ec25b82 it also extracts the kit's sg13g2_dfrbp_1 for tests/test_chain.py) | 1.5 | 1.4 | 1.4 | 2 |
+| signoff run, whole, with seven faults | 5.1 | 3.2 | 3.9 | 6 |
+| total | 12.8 | 11.2 | 10.7 | 15 (bound 30) |
+
+At ec25b82 the spec check took 166 s with the rows mode_state_sh4 and
+mode_kick_sh4 added. They read the same 72 runs of benches/mode_sh4.sp as
+mode_change_sh4, so they add no run. `make rate` and `make mode-state` stay
+outside CI. The after run of `make rate` took about 38 minutes with 6 jobs
+on the shared machine.
 
 ## What still breaks a budget
 
-make takes 5.3 to 5.5 of its 5 minutes. The characterisation is bound by
-CPU: in the run at ae77efb its ngspice runs took 29.0 CPU minutes and the
-grid check 6.0 (their own printouts; 28.8 and 7.0 at 112f2aa), which is
-about 4.4 minutes on 8 cores once the pool is full. Before the pool starts,
+make took 5.3 to 5.5 of its 5 minutes at 112f2aa and ae77efb, and 4.5 at
+ec25b82, where the characterisation's ngspice runs took 24.1 CPU minutes
+and the grid check 6.0. The characterisation is bound by CPU: in the run at
+ae77efb its ngspice runs took 29.0 CPU minutes and the grid check 6.0
+(their own printouts; 28.8 and 7.0 at 112f2aa), which is about 4.4 minutes
+on 8 cores once the pool is full. Before the pool starts,
 the rule table, the five generators (cnt_tspc alone took 15.7 s in a run at
 112f2aa) and the extractions run with most cores idle, and the pool's last
 bisections leave cores idle at its end. The largest shares left are the
