@@ -104,7 +104,7 @@ build/doc/mode_diagram.md: benches/mode_diagram.py benches/mode_sh4.sp cells/cnt
 # The datasheet's tables, from our Liberty and the kit's, and the chains' rates
 # that `make rate` recorded.
 build/doc/datasheet.md: $(LIBS) build/doc/mode_diagram.md char/datasheet.py char/liberty_read.py \
-    char/grid_check.py doc/chain_rates.toml doc/mode_state.toml signoff/slices.limits.toml | $(SETUP)
+    char/grid_check.py doc/chain_rates.toml doc/mode_state.toml signoff/slices.limits.toml signoff/slices.toml | $(SETUP)
 	$(PY) -m char.datasheet $@
 
 # The tables between their grid points, against fresh runs.

@@ -420,9 +420,26 @@ def chain_section(record, limits="signoff/slices.limits.toml"):
     return lines
 
 
-def state_section(path, limit=10.0):
+# the rows of signoff/slices.toml that judge the state node, by direction
+STATE_ROWS = {"toward": "mode_state_sh4", "away": "mode_kick_sh4"}
+
+
+def state_limits(config):
+    """{direction: max % of VDD} from the rows of STATE_ROWS in CONFIG."""
+    rows = {row.get("name"): row for row in read_toml(config, "sign-off configuration").get("spec", [])}
+    limits = {}
+    for direction, name in STATE_ROWS.items():
+        try:
+            limits[direction] = float(rows[name]["max"])
+        except (KeyError, TypeError, ValueError):
+            raise CharError(f"{config}: no row {name} with a max") from None
+    return limits
+
+
+def state_section(path, config="signoff/slices.toml"):
     """cnt_sh's state node at LOAD's edges, from the record of `make mode-state`."""
     record = read_toml(path, "mode-state record")
+    limits = state_limits(config)
     try:
         run = f"{record['commit']}{' with uncommitted changes' if record['dirty'] else ''} on {record['date']}"
         corner = record["corner"]
@@ -441,11 +458,14 @@ def state_section(path, limit=10.0):
              "",
              "| move of Z | largest, % of VDD | limit | run |",
              "|---|---|---|---|",
-             f"| toward its other level | {toward[0]:.1f} | {limit:g} | {toward[1]} |",
-             f"| away from its level | {away[0]:.1f} | {limit:g} (stretch) | {away[1]} |",
+             f"| toward its other level | {toward[0]:.1f} | {limits['toward']:g} | {toward[1]} |",
+             f"| away from its level | {away[0]:.1f} | {limits['away']:g} (stretch) | {away[1]} |",
              ""]
-    if away[0] > limit:
-        lines += [f"The move away from its level misses {limit:g} %. A high Z is kicked up as Y",
+    if toward[0] > limits["toward"]:
+        lines += [f"The move toward the other level misses {limits['toward']:g} %, so the row "
+                  f"{STATE_ROWS['toward']} fails.", ""]
+    if away[0] > limits["away"]:
+        lines += [f"The move away from its level misses {limits['away']:g} %. A high Z is kicked up as Y",
                   "precharges on a falling K, on every falling clock in count mode as well, so",
                   "Z goes past its rail, away from the threshold.",
                   ""]

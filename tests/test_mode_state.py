@@ -63,8 +63,24 @@ def test_datasheet_section_names_the_run_and_states_a_miss(tmp_path):
 
 
 def test_datasheet_section_just_under_the_limit_states_no_miss(tmp_path):
-    text = "\n".join(datasheet.state_section(record(tmp_path, away=9.99)))
+    text = "\n".join(datasheet.state_section(record(tmp_path, toward=9.99, away=9.99)))
     assert "misses" not in text
+
+
+def test_datasheet_section_states_a_miss_toward_the_other_level(tmp_path):
+    text = "\n".join(datasheet.state_section(record(tmp_path, toward=10.01, away=9.99)))
+    assert "The move toward the other level misses 10 %" in text and "away from its level misses" not in text
+
+
+def test_datasheet_limits_come_from_the_rows(tmp_path):
+    config = tmp_path / "slices.toml"
+    config.write_text('[[spec]]\nname = "mode_state_sh4"\nmax = 5\n\n[[spec]]\nname = "mode_kick_sh4"\nmax = 20\n')
+    text = "\n".join(datasheet.state_section(record(tmp_path, toward=6.0, away=12.5), config))
+    assert "| toward its other level | 6.0 | 5 |" in text and "misses 5 %" in text
+    assert "misses 20" not in text
+    config.write_text('[[spec]]\nname = "mode_state_sh4"\nmax = 5\n')
+    with pytest.raises(CharError, match="no row mode_kick_sh4"):
+        datasheet.state_section(record(tmp_path), config)
 
 
 @pytest.mark.parametrize("cut", ["[away]", "commit = "])
