@@ -2,7 +2,7 @@ Design review table
 ===================
 
 Each finding of the design review of the plan (A1 to G4) and of the second
-review of what was built (R1 to R9) has one row here: the case that fails,
+review of what was built (R1 to R10) has one row here: the case that fails,
 how bad it is, what was done about it, and the test or run that covers it
 now. The notes on findings E1 to E6 are in doc/review_cases.md.
 
@@ -352,3 +352,9 @@ well, none with a traceback). R6 to R8 survived a random draw of eight faults
        and +100 ps, CI0 and the idle CIs each low and high (72 items);
        tests/test_mode_sh4.py::test_column_nets_come_from_kit_cells and
        test_column_edges.
+   * - R10
+     - The READMEs gave cnt_tspc power-up state 0 and no corner range, yet
+       cnt_sh's shift chain fails at ff, 1.32 V, 125 C, on 1 ns SCK edges.
+     - high
+     - Both stated in the READMEs; ff stays a todo row.
+     - Documents only.

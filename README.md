@@ -21,6 +21,12 @@ Every slice has the same column pitch of 29 sites (13.92 um by 3.78 um,
 52.618 um2, the area of the kit's sg13g2_dfrbp_1). cnt_sh needs that width,
 and the template's [[widen]] row gives it to every slice.
 
+The cells are characterised and signed off at tt (1.20 V, 25 C) and ss
+(1.08 V, 125 C), and not yet at ff (1.32 V, -40 C). At ff, 1.32 V, 125 C,
+cnt_sh's shift chain fails with a 1 ns SCK edge (the Liberty's
+max_transition): a bit takes the value that the bit before it has just
+taken.
+
 Each cell has a folder under cells/ with its schematic (NAME.spice, written
 from the circuit and never extracted from the layout), its Verilog function
 (NAME.v), its generator (NAME.py) and a README. layout/README.md says where

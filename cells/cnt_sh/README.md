@@ -10,8 +10,19 @@ The core is cnt_tspc's TSPC stage with its keepers, clocked by K and fed by
 M. Two transmission-gate muxes select K (SCK or CI) and M (D or QN). The
 state node Z holds !Q, so QN is Z buffered.
 
-The cell has no reset. The Verilog model (cnt_sh.v) starts at Q = 0, and
-the testbenches preset the word.
+The cell has no reset, and its power-up state is not defined, so a column
+is preset by shifting a word in. The Verilog model (cnt_sh.v) starts at
+Q = 0. In a chain of the models, each bit above bit 0 takes its CI's first
+move from x to 1 as a rising edge, so an unpreset chain reads all ones
+except bit 0. The testbenches preset the word.
+
+The cell is characterised and signed off at tt (1.20 V, 25 C) and ss
+(1.08 V, 125 C), and not yet at ff (1.32 V, -40 C). At ff, 1.32 V, 125 C,
+the shift chain fails with a 1 ns SCK edge (the Liberty's max_transition):
+a bit takes the value that the bit before it has just taken. The first stage of
+the bit above stays transparent until SCK passes VDD - |Vtp|, while the bit
+below has evaluated once SCK passed Vtn, and that gap is widest with fast
+devices at 1.32 V.
 
 ## Pins
 

@@ -6,11 +6,17 @@ CI, so the chain counts up. The state holds with CI stopped at either level,
 because weak keepers hold every node that the plain 9-transistor TSPC stage
 leaves floating.
 
-The cell has no reset. At power-up the state node Z is low, which the
-Liberty takes as state 0, and the Verilog model (cnt_tspc.v) starts at
-Q = 0 to match. signoff's logic check starts the transistors there too
-(`start = {z = "0"}` in signoff/slices.toml). The testbenches preset the
-count.
+The cell has no reset, and the circuit sets no power-up state. With CI low
+the Z keepers (PKZ and NKZ, both gated by QN) make Z and QN a latch, and
+the supply ramp decides which way it falls. A slow ramp from 0 V leaves one
+bit in state 1 (Z high), not 0, and a chain comes up in a state that
+depends on the ramp. The Liberty's state 0 is Z low, and the Verilog model
+(cnt_tspc.v) starts there, as does signoff's logic check
+(`start = {z = "0"}` in signoff/slices.toml). In a chain of the models,
+each bit above bit 0 takes its CI's first move from x to 1 as a rising
+edge, so an unpreset chain reads all ones except bit 0. The testbenches set
+the count with .ic. A tspc16 count is read as the difference of two
+readouts.
 
 ## Pins
 
