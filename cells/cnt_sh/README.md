@@ -19,10 +19,10 @@ except bit 0. The testbenches preset the word.
 The cell is characterised and signed off at tt (1.20 V, 25 C) and ss
 (1.08 V, 125 C), and not yet at ff (1.32 V, -40 C). At ff, 1.32 V, 125 C,
 the shift chain fails with a 1 ns SCK edge (the Liberty's max_transition):
-a bit takes the value that the bit before it has just taken. The first stage of
-the bit above stays transparent until SCK passes VDD - |Vtp|, while the bit
-below has evaluated once SCK passed Vtn, and that gap is widest with fast
-devices at 1.32 V.
+a bit takes the value that the bit before it has just taken. The first
+stage of the bit above stays transparent until SCK passes VDD - |Vtp|,
+while the bit below has evaluated once SCK passed Vtn, and that gap is
+widest with fast devices at 1.32 V and 125 C.
 
 ## Pins
 
